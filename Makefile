@@ -2,9 +2,9 @@ PYTHON ?= python3
 CORNERS := tt ss_cold ff_hot
 CORNER_FILES := $(CORNERS:%=build/corner/%.spice)
 
-.PHONY: all corners tables clean
+.PHONY: all corners tables cosim clean
 
-all: corners
+all: corners cosim
 
 corners: $(CORNER_FILES)
 
@@ -17,3 +17,34 @@ tables:
 
 clean:
 	rm -rf build
+
+block-%: corners
+	scripts/run_block.sh $* $(or $(CORNER),tt)
+
+COSIM := build/cosim/khot_ctrl.vvp
+
+cosim: $(COSIM)
+
+$(COSIM): rtl/khot_ctrl.sv benches/cosim/khot_ctrl_cosim.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $^
+
+.PHONY: deps build test signoff pending check convert
+
+deps:
+	$(PYTHON) -m pip install -q -r requirements.txt
+
+build: deps corners cosim
+
+test: deps
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	  signoff run $$config || status=1; \
+	done; exit $$status
+
+pending:
+	@echo "signoff/pending:"; grep -v '^[[:space:]]*$$' signoff/pending
+
+check: build test signoff pending

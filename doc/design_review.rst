@@ -1,0 +1,129 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reading it against the
+specification and hand calculation from the kit's model files. No circuit was
+simulated in that review. A second reading of the plan added one case on the
+conversion sequence. Each case below is kept with its fix and with the bench or
+run that covers it. Where the covering bench belongs to a part that is not built
+yet, the case says so and stays on the pending list of the sign-off.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - A threshold made from an IPTAT copy lets the CTAT period follow the
+       ratio and both passive corners. At ff_hot the period grows 1.5 to 2
+       times, so a 32-period conversion takes 0.6 to 0.8 ms against the
+       specification's 0.6 ms.
+     - serious
+     - The threshold is an ICTAT copy across res_high_po, so the CTAT period
+       is C times R_th times a mirror ratio and follows the passives alone
+       (6 us at tt, 7.8 us at ff_hot).
+     - conversion_time at every corner in the convert bench. The crossing of
+       ff, 70 degC and 1.1 V is a run outside CI that has not been made yet.
+   * - 2
+     - A typical ratio of 1.0 leaves 1.30 LSB/degC at ss_cold and 0 degC, so
+       quantization takes about 1.1 degC of the 3 degC trim error and a
+       residual near its limit leaves nothing for mismatch.
+     - serious
+     - The output mirrors set the ratio to 1.1 to 1.2 at tt, 27 degC, giving
+       at least 1.45 LSB/degC at ss_cold. The trim error is budgeted term by
+       term with the fit residual held to 1.2 degC.
+     - resolution and residual at every corner (core_temp). The trim error
+       comes with the model, which is not built yet.
+   * - 3
+     - The last CTAT edge reaches the logic 2 to 3 clocks late. A further CTAT
+       edge already in the synchroniser when sel changes would end ptat_warm
+       at once and open the PTAT window at the ramp start, losing up to 1 LSB.
+     - serious
+     - ptat_warm holds run low for four clocks and discards every edge seen
+       meanwhile. The shortest period (2.1 us, PTAT at ff_hot) is longer than
+       that hold.
+     - function_corners (convert). The logic bench case with an osc edge 1 to
+       3 clocks before ctat_count ends comes with the logic bench, which is
+       not built yet.
+   * - 4
+     - A reference core without its own start-up and supply can sit in its
+       zero-current state for the whole run, and once running it adds to the
+       analog power. Any bench of khot_core alone has the same second
+       solution.
+     - serious
+     - The reference core in the convert bench has its own khot_startup and
+       supply source outside the analog power. Every bench that holds
+       khot_core holds khot_startup and writes both loop currents, and a loop
+       current under 1 nA voids the figure.
+     - convert, core_temp, core_supply, startup and loops, each printing both
+       loop currents.
+   * - 5
+     - A start during the settle wait was dropped while done stayed low, a
+       start held high restarted at once, and a window change during a
+       conversion was ignored without a sign.
+     - serious
+     - start is taken on a synchronised rising edge, a request during the wait
+       is held, done falls on every accepted start and rises when n is
+       loaded, and window is sampled when a start is accepted.
+     - The logic bench, which is not built yet. Its cases are on the pending
+       list.
+   * - 6
+     - A diode chain whose released current is under 1 nA at ff_hot carries
+       only picoamps at ss_cold. That can start the loops from a supply ramp
+       by coupling, but not after enable rises on a steady supply.
+     - serious
+     - Each loop releases the chain through its own series switch, so the
+       chain carries nanoamps while active. The startup bench restarts the
+       loops by enable at every corner.
+     - startup (30 mismatch samples at ss_cold), startup_corners,
+       startup_release, and the project's restart row.
+   * - 7
+     - Without power-down in the comparator and timing block, the comparator
+       output floats when the core is off, and the output buffer can sit at
+       mid-rail drawing tens of microamps at ff_hot.
+     - serious
+     - enable reaches every analog block, and the comparator stages and the
+       output buffer are clamped to a rail in power-down.
+     - powerdown_na of the startup bench, held by the project's power-down
+       row.
+   * - 8
+     - The comparator delay and reset time add a fixed time to both periods
+       and do not cancel. The code moves by N(td/Tctat)(1 - ratio), about
+       0.8 LSB at W = 32 for 100 ns at ff_hot.
+     - minor
+     - The dead time is held under 1% of the CTAT period at ff_hot, and the
+       model will take it from the comparator bench at each corner.
+     - function_corners (convert). The model's delay term and the agreement
+       row come with the model.
+   * - 9
+     - M saturating at 4095 with W = 256 and a slow oscillator gave a code 6%
+       low that read as valid.
+     - minor
+     - Any saturated counter ends the conversion with n = 0.
+     - The logic bench case with a slow oscillator, not built yet.
+   * - 10
+     - The shortest period was named as PTAT at ff_hot, but with the old
+       threshold it was CTAT at ss_cold.
+     - minor
+     - Recomputed with the ICTAT threshold: the shortest is the PTAT period at
+       ff, 70 degC with res and cap low, 2.1 us, above 1.5 clocks.
+     - function_corners at ss_cold and ff_hot. The crossing runs outside CI
+       have not been made yet.
+   * - 11
+     - A start raised during the settle wait was accepted in ready one clock
+       after done first rose. done then pulsed high for one clock with the
+       reset value n = 0, which a host reading done's rising edge takes as a
+       timed-out result.
+     - serious
+     - A start held over the settle wait goes straight to ctat_warm with done
+       kept low, so done first rises when that conversion loads n.
+     - The control logic carries the fix. The logic bench case that checks
+       done first rises with n comes with the logic bench, not built yet.
+
+The review left four choices to the design: the CTAT loop topology, the
+comparator's hysteresis scheme, the mid-swing held by the DC benches, and the
+loop nodes that the stability bench drives. The circuit descriptions give each.
