@@ -1,0 +1,102 @@
+* khotsense whole-circuit conversion, 32-period window, against a reference core at DC
+
+.include $ROOT/circuits/khot_top.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+.param t_enable=2u t_start=270u
+
+* supplies: analog blocks, logic and interface, reference core
+vanalog vdda 0 {vdd}
+vlogic vddd 0 {vdd}
+vreference vddr 0 {vdd}
+
+* bench inputs through 10 kohm, 2 ns edges
+vclk clk_source 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
+venable enable_source 0 pwl(0 0 {t_enable} 0 {t_enable+2n} {vdd})
+vstart start_source 0 pwl(0 0 {t_start} 0 {t_start+2n} {vdd} {t_start+20u} {vdd} {t_start+20u+2n} 0)
+vwindow window_source 0 0
+rclk clk_source clk 10k
+renable enable_source enable 10k
+rstart start_source start 10k
+rwindow window_source window 10k
+
+* kit inverters into the logic
+xclk_b clk 0 0 vddd vddd clk_b sky130_fd_sc_hd__inv_1
+xclk_l clk_b 0 0 vddd vddd clk_l sky130_fd_sc_hd__inv_1
+xenable_b enable 0 0 vddd vddd enable_b sky130_fd_sc_hd__inv_1
+xenable_l enable_b 0 0 vddd vddd enable_l sky130_fd_sc_hd__inv_1
+xstart_b start 0 0 vddd vddd start_b sky130_fd_sc_hd__inv_1
+xstart_l start_b 0 0 vddd vddd start_l sky130_fd_sc_hd__inv_1
+xwindow_b window 0 0 vddd vddd window_b sky130_fd_sc_hd__inv_1
+xwindow_l window_b 0 0 vddd vddd window_l sky130_fd_sc_hd__inv_1
+
+* conversion control in icarus
+ato_logic [clk_l enable_l start_l window_l osc_out] [dclk denable dstart dwindow dosc] to_logic
+.model to_logic adc_bridge in_low={0.3*vdd} in_high={0.7*vdd}
+actrl [dclk denable dstart dwindow dosc]
++ [dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 ddone dsel drun] ctrl
+.model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/khot_ctrl.vvp"]
+afrom_logic [dsel drun ddone dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0]
++ [sel_in run_in done n9 n8 n7 n6 n5 n4 n3 n2 n1 n0] from_logic
+.model from_logic dac_bridge out_low=0 out_high={vdd} t_rise=2n t_fall=2n
+
+* outputs loaded by kit inverters
+xdone_load done 0 0 vddd vddd done_b sky130_fd_sc_hd__inv_1
+
+* the sensor
+xtop vdda vddd 0 enable sel_in run_in osc_out ptat_return ctat_return khot_top
+vptat_return ptat_return 0 0
+vctat_return ctat_return 0 0
+
+* reference core, outputs held at mid-swing of its own threshold
+xref_core vddr 0 ref_en ref_en_b ref_iptat ref_ictat ref_ith ref_ibias ref_ptat_gate ref_ctat_gate
++ ref_ptat_drive ref_ctat_drive ref_ptat_bias ref_ctat_bias ref_ptat_return ref_ctat_return khot_core
+xref_startup vddr 0 ref_en ref_en_b ref_ptat_gate ref_ctat_gate ref_ptat_drive ref_ctat_drive
++ ref_ptat_bias ref_ctat_bias khot_startup
+vref_ptat_return ref_ptat_return 0 0
+vref_ctat_return ref_ctat_return 0 0
+rref_en vddr ref_en 10k
+rref_en_b ref_en_b 0 10k
+xref_threshold ref_ith ref_threshold_mid 0 sky130_fd_pr__res_high_po w=0.35 l=1500
+xref_threshold2 ref_threshold_mid 0 0 sky130_fd_pr__res_high_po w=0.35 l=1500
+eref_iptat ref_iptat 0 ref_ith 0 0.5
+eref_ictat ref_ictat 0 ref_ith 0 0.5
+xref_comp vddr 0 ref_en ref_en_b ref_ith ref_ith ref_ibias ref_cmp khot_comp
+
+.control
+set num_threads=1
+save i(vanalog) vddd start done n9 n8 n7 n6 n5 n4 n3 n2 n1 n0
++ i(eref_iptat) i(eref_ictat) i(vptat_return) i(vctat_return)
+tran 100n 1.05m 0 50n
+
+let ianalog = -i(vanalog)
+set wr_singlescale
+set wr_vecnames
+wrdata convert.dat ianalog start done
+
+* code held on the outputs at the end of the run
+let last = length(time) - 1
+let supply = vddd[last]
+let half = supply / 2
+let n = 512*(n9[last] gt half) + 256*(n8[last] gt half) + 128*(n7[last] gt half)
++ + 64*(n6[last] gt half) + 32*(n5[last] gt half) + 16*(n4[last] gt half)
++ + 8*(n3[last] gt half) + 4*(n2[last] gt half) + 2*(n1[last] gt half) + (n0[last] gt half)
+
+* reference currents and loop currents over the conversion
+meas tran iptat_ref avg i(eref_iptat) from=300u to=1.05m
+meas tran ictat_ref avg i(eref_ictat) from=300u to=1.05m
+meas tran ptat_loop avg i(vptat_return) from=300u to=1.05m
+meas tran ctat_loop avg i(vctat_return) from=300u to=1.05m
+
+echo "vdd $&supply" > convert.events
+echo "window 32" >> convert.events
+echo "n $&n" >> convert.events
+echo "iptat_ref $&iptat_ref" >> convert.events
+echo "ictat_ref $&ictat_ref" >> convert.events
+
+let ptat_loop_na = ptat_loop * 1e9
+let ctat_loop_na = ctat_loop * 1e9
+echo "ptat_loop_na = $&ptat_loop_na"
+echo "ctat_loop_na = $&ctat_loop_na"
+.endc
+.end

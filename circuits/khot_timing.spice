@@ -1,0 +1,63 @@
+.subckt khot_timing vdd vss en en_b iptat ictat ith sel sel_b run run_b cmp ramp vth osc
+
+* timing capacitor, 1.94 pf drawn, about 2 pf with the ramp wiring
+xct ramp vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+
+* reset while cmp is high or run is low
+* 4 um wide: the cmp pulse is only 5 ns at ff_hot, so the discharge needs a tau under 1 ns
+xrc ramp cmp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrr ramp run_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* steering, minimum width to keep the sel edge charge small
+xsc ictat sel_b ramp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdc ictat sel dump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsp iptat sel ramp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdp iptat sel_b dump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* threshold, r_th = 10 x 299 kohm = 2.99 mohm at tt, vh = ith x r_th
+* one more unit between ith and the vth tap keeps the two ports apart
+xrtf ith vth vss sky130_fd_pr__res_high_po w=0.35 l=300
+xrt0 vth t1 vss sky130_fd_pr__res_high_po w=0.35 l=300
+xrt1 t1 t2 vss sky130_fd_pr__res_high_po w=0.35 l=300
+xrt2 t2 t3 vss sky130_fd_pr__res_high_po w=0.35 l=300
+xrt3 t3 t4 vss sky130_fd_pr__res_high_po w=0.35 l=300
+xrt4 t4 t5 vss sky130_fd_pr__res_high_po w=0.35 l=300
+xrt5 t5 t6 vss sky130_fd_pr__res_high_po w=0.35 l=300
+xrt6 t6 t7 vss sky130_fd_pr__res_high_po w=0.35 l=300
+xrt7 t7 t8 vss sky130_fd_pr__res_high_po w=0.35 l=300
+xrt8 t8 t9 vss sky130_fd_pr__res_high_po w=0.35 l=300
+xrt9 t9 vss vss sky130_fd_pr__res_high_po w=0.35 l=300
+
+* dump, r_th / 2 holds an idle ictat at vh / 2
+xrd0 dump d1 vss sky130_fd_pr__res_high_po w=0.35 l=300
+xrd1 d1 d2 vss sky130_fd_pr__res_high_po w=0.35 l=300
+xrd2 d2 d3 vss sky130_fd_pr__res_high_po w=0.35 l=300
+xrd3 d3 d4 vss sky130_fd_pr__res_high_po w=0.35 l=300
+xrd4 d4 vss vss sky130_fd_pr__res_high_po w=0.35 l=300
+
+* pulse stretcher
+* an rc pull-up on the nand node holds osc for 140 to 180 ns, so the reset pulse itself stays short
+* 0.84 um: empties the 100 ff within the cmp pulse
+xsa x cmp sa vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.52 ps=2.52
+xsb sa en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.52 ps=2.52
+xrs0 vdd s1 vss sky130_fd_pr__res_high_po w=0.35 l=300
+xrs1 s1 s2 vss sky130_fd_pr__res_high_po w=0.35 l=300
+xrs2 s2 s3 vss sky130_fd_pr__res_high_po w=0.35 l=300
+xrs3 s3 s4 vss sky130_fd_pr__res_high_po w=0.35 l=300
+xrs4 s4 s5 vss sky130_fd_pr__res_high_po w=0.35 l=300
+xrs5 s5 s6 vss sky130_fd_pr__res_high_po w=0.35 l=300
+xrs6 s6 s7 vss sky130_fd_pr__res_high_po w=0.35 l=300
+xrs7 s7 x vss sky130_fd_pr__res_high_po w=0.35 l=300
+xcs x vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+
+* output buffer, pmos 0.25 um long against ff_hot leakage
+* 2 um long first stage: the slow rc edge would otherwise draw crossover current
+xb1p y x vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xb1n y x vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xb2p z y vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.52 ps=2.52
+xb2n z y vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* drives one kit inverter
+xb3p osc z vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.49 as=0.49 pd=4.26 ps=4.26
+xb3n osc z vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.52 ps=2.52
+
+.ends khot_timing
