@@ -39,12 +39,16 @@ build: deps corners cosim
 test: deps
 	$(PYTHON) -m pytest -q tests
 
+# every configuration is run and the pending list printed before the status is returned
 signoff: build
 	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  signoff run $$config || status=1; \
-	done; exit $$status
+	done; $(MAKE) -s pending; exit $$status
 
 pending:
 	@echo "signoff/pending:"; grep -v '^[[:space:]]*$$' signoff/pending
 
-check: build test signoff pending
+check: test signoff
+
+convert: build
+	signoff sim signoff/khotsense.toml convert --corner tt

@@ -39,7 +39,7 @@ tran 50n 350u 0 200n
 let ptat_loop = i(vptat_return)
 let ctat_loop = i(vctat_return)
 let istartup = -i(vstartup)
-let ianalog = -i(vsupply)
+let ianalog = -i(vsupply) - i(vstartup)
 set wr_singlescale
 set wr_vecnames
 wrdata startup.dat ptat_loop ctat_loop istartup ianalog

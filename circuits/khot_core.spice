@@ -158,9 +158,11 @@ xmpl5 ith_mirror ctat_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 a
 xmpl6 ith_mirror ctat_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * output switches cut mirror leakage into the loads in power-down
-xmsiptat iptat en_b iptat_mirror vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* the ramp outputs switch through nmos: a pmos here sits near its threshold at a 0.3 V drain,
+* works as a cascode, and its mirror-side charge kicks the ramp after every reset
+xmsiptat iptat_mirror en iptat vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsibias ibias en_b ibias_mirror vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmsictat ictat en_b ictat_mirror vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsictat ictat_mirror en ictat vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsith ith en_b ith_mirror vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * power-down
