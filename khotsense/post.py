@@ -1,0 +1,276 @@
+import contextlib
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+from khotsense import measure
+
+CORE_COLUMNS = ["iptat", "ictat", "ptat_loop", "ctat_loop"]
+
+
+class InputError(Exception):
+    pass
+
+
+@contextlib.contextmanager
+def blame(name):
+    try:
+        yield
+    except ValueError as error:
+        raise InputError(f"{name}: {error}") from None
+
+
+def read_lines(path):
+    try:
+        return path.read_text().splitlines()
+    except FileNotFoundError:
+        raise InputError(f"{path.name}: file is missing") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise InputError(f"{path.name}: cannot be read ({error.__class__.__name__})") from None
+
+
+def read_table(path, columns):
+    """First column and the named columns of an ngspice wrdata file with vector names."""
+    lines = read_lines(path)
+    rows = [(number, line.split()) for number, line in enumerate(lines, 1) if line.strip()]
+    if not rows:
+        raise InputError(f"{path.name}: file is empty")
+
+    # header
+    header = [name.lower() for name in rows[0][1]]
+    try:
+        float(header[0])
+    except ValueError:
+        pass
+    else:
+        raise InputError(f"{path.name}: first line holds numbers, not vector names")
+    for name in columns:
+        if name not in header[1:]:
+            raise InputError(f"{path.name}: no column {name}")
+
+    # numbers
+    data = []
+    for number, fields in rows[1:]:
+        if len(fields) != len(header):
+            raise InputError(f"{path.name}: line {number} has {len(fields)} fields, not {len(header)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise InputError(f"{path.name}: line {number} cannot be read as numbers") from None
+        if not all(np.isfinite(values)):
+            raise InputError(f"{path.name}: line {number} holds a value that is not a number")
+        data.append(values)
+    if len(data) < 2:
+        raise InputError(f"{path.name}: fewer than two rows of data")
+    table = np.array(data)
+    return table[:, 0], {name: table[:, header.index(name, 1)] for name in columns}
+
+
+def read_events(path, names):
+    """Named values from lines of the form 'name value'."""
+    lines = read_lines(path)
+    events = {}
+    for number, line in enumerate(lines, 1):
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            if len(fields) != 2:
+                raise ValueError
+            value = float(fields[1])
+        except ValueError:
+            raise InputError(f"{path.name}: line {number} is not 'name value'") from None
+        if not np.isfinite(value):
+            raise InputError(f"{path.name}: {fields[0]} is not a number")
+        if fields[0] in events:
+            raise InputError(f"{path.name}: {fields[0]} is given twice")
+        events[fields[0]] = value
+    for name in names:
+        if name not in events:
+            raise InputError(f"{path.name}: no event {name}")
+    return events
+
+
+def rising(path, sweep, strict):
+    steps = np.diff(sweep)
+    if np.any(steps < 0) or (strict and np.any(steps == 0)):
+        raise InputError(f"{path.name}: first column does not increase")
+
+
+def in_order(path, events, names):
+    times = [events[name] for name in names]
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise InputError(f"{path.name}: events {', '.join(names)} are not in time order")
+
+
+def core_temp(folder):
+    path = folder / "core_temp.dat"
+    temperature, data = read_table(path, CORE_COLUMNS)
+    rising(path, temperature, strict=True)
+    with blame(path.name):
+        ptat_loop = measure.least_current(data["ptat_loop"], "ptat_loop")
+        ctat_loop = measure.least_current(data["ctat_loop"], "ctat_loop")
+        ratio = measure.current_ratio(data["iptat"], data["ictat"])
+        residual = measure.fit_residual(temperature, ratio)
+        step = measure.resolution(temperature, ratio)
+    return [
+        ("residual_degc", residual),
+        ("resolution_degc", step),
+        ("iptat_na", measure.nearest(temperature, data["iptat"], 27.0) * 1e9),
+        ("ictat_na", measure.nearest(temperature, data["ictat"], 27.0) * 1e9),
+        ("ptat_loop_na", ptat_loop * 1e9),
+        ("ctat_loop_na", ctat_loop * 1e9),
+    ]
+
+
+def core_supply(folder):
+    supply_path = folder / "core_supply_vdd.dat"
+    vdd, supply = read_table(supply_path, CORE_COLUMNS)
+    rising(supply_path, vdd, strict=True)
+    heat_path = folder / "core_supply_temp.dat"
+    temperature, heat = read_table(heat_path, CORE_COLUMNS)
+    rising(heat_path, temperature, strict=True)
+
+    # the temperature sweep is the corner temperature -5 to +5 degC
+    if temperature[-1] - temperature[0] < 10 - 1e-3:
+        raise InputError(f"{heat_path.name}: sweep spans {temperature[-1] - temperature[0]:g} degC, not 10")
+
+    with blame(heat_path.name):
+        measure.least_current(heat["ptat_loop"], "ptat_loop")
+        measure.least_current(heat["ctat_loop"], "ctat_loop")
+        slope = measure.ratio_slope(temperature, measure.current_ratio(heat["iptat"], heat["ictat"]))
+    with blame(supply_path.name):
+        ptat_loop = measure.least_current(supply["ptat_loop"], "ptat_loop")
+        ctat_loop = measure.least_current(supply["ctat_loop"], "ctat_loop")
+        ratio = measure.current_ratio(supply["iptat"], supply["ictat"])
+        shift = measure.supply_shift(vdd, ratio, slope)
+    return [
+        ("shift_degc", shift),
+        ("ptat_loop_na", ptat_loop * 1e9),
+        ("ctat_loop_na", ctat_loop * 1e9),
+    ]
+
+
+def loops(folder):
+    path = folder / "loops.dat"
+    time, data = read_table(path, ["ptat_loop", "ctat_loop"])
+    rising(path, time, strict=False)
+    events_path = folder / "loops.events"
+    names = ["ptat_step_s", "ctat_step_s", "end_s"]
+    events = read_events(events_path, names)
+
+    results = []
+    for loop in ("ptat", "ctat"):
+        step = events[f"{loop}_step_s"]
+        if step >= events["end_s"]:
+            raise InputError(f"{events_path.name}: {loop}_step_s is not before end_s")
+        stop = min(events[name] for name in names if events[name] > step)
+        with blame(path.name):
+            results.append((f"{loop}_overshoot_pct", measure.overshoot(time, data[f"{loop}_loop"], step, stop)))
+    return results
+
+
+def startup(folder):
+    path = folder / "startup.dat"
+    time, data = read_table(path, ["ptat_loop", "ctat_loop", "istartup", "ianalog"])
+    rising(path, time, strict=False)
+    events_path = folder / "startup.events"
+    names = ["ramp_start_s", "ramp_end_s", "enable_low_s", "enable_high_s", "end_s"]
+    events = read_events(events_path, names)
+    in_order(events_path, events, names)
+    ramp_start = events["ramp_start_s"]
+    enable_low = events["enable_low_s"]
+    enable_high = events["enable_high_s"]
+    end = events["end_s"]
+    currents = {name: data[name] for name in ("ptat_loop", "ctat_loop")}
+
+    with blame(path.name):
+        finals = {}
+        for start, stop in ((ramp_start, enable_low), (enable_high, end)):
+            for name, current in currents.items():
+                finals[name, stop] = measure.final_current(time, current, start, stop, name)
+        settle = measure.settle_time(time, currents, ramp_start, enable_low)
+        restart = measure.settle_time(time, currents, enable_high, end)
+        released = measure.tail_mean(time, data["istartup"], ramp_start, enable_low, 0.05)
+        powerdown = measure.tail_mean(time, data["ianalog"], enable_low, enable_high, 0.2)
+    return [
+        ("settle_us", settle * 1e6),
+        ("restart_us", restart * 1e6),
+        ("release_share_pct", abs(released) / finals["ptat_loop", enable_low] * 100),
+        ("powerdown_na", abs(powerdown) * 1e9),
+        ("ptat_loop_na", finals["ptat_loop", enable_low] * 1e9),
+        ("ctat_loop_na", finals["ctat_loop", enable_low] * 1e9),
+    ]
+
+
+def convert(folder):
+    path = folder / "convert.dat"
+    time, data = read_table(path, ["ianalog", "start", "done"])
+    rising(path, time, strict=False)
+    events_path = folder / "convert.events"
+    events = read_events(events_path, ["vdd", "window", "n", "iptat_ref", "ictat_ref"])
+    if events["vdd"] <= 0:
+        raise InputError(f"{events_path.name}: vdd is not positive")
+    for name in ("iptat_ref", "ictat_ref"):
+        if events[name] < measure.LEAST_LOOP_CURRENT:
+            raise InputError(f"{events_path.name}: {name} is {events[name]:.3g} A, under 1 nA")
+
+    with blame(path.name):
+        begin, end = measure.conversion_window(time, data["start"], data["done"], events["vdd"])
+        current = measure.time_mean(time, data["ianalog"], begin, end)
+    error = measure.code_error(events["n"], events["window"], events["iptat_ref"], events["ictat_ref"])
+    return [
+        ("code_error_lsb", error),
+        ("conversion_ms", (end - begin) * 1e3),
+        ("analog_power_uw", abs(current) * events["vdd"] * 1e6),
+        ("n", events["n"]),
+        ("iptat_ref_na", events["iptat_ref"] * 1e9),
+        ("ictat_ref_na", events["ictat_ref"] * 1e9),
+    ]
+
+
+BENCHES = {
+    "core_temp": core_temp,
+    "core_supply": core_supply,
+    "loops": loops,
+    "startup": startup,
+    "convert": convert,
+}
+
+
+def figures(bench, folder):
+    """Figures of one bench as (name, value) pairs, all finite."""
+    with np.errstate(all="ignore"):
+        values = BENCHES[bench](pathlib.Path(folder))
+    for name, value in values:
+        if not np.isfinite(value):
+            raise InputError(f"{bench}: figure {name} is not a number")
+    return values
+
+
+def show(value):
+    return np.format_float_positional(value + 0.0, precision=6, unique=False, fractional=False, trim="-")
+
+
+def main(arguments):
+    if len(arguments) != 1 or arguments[0] not in BENCHES:
+        print(f"usage: python3 -m khotsense.post {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        values = figures(arguments[0], folder)
+    except InputError as error:
+        print(error, file=sys.stderr)
+        return 1
+    for name, value in values:
+        print(f"{name} = {show(value)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
