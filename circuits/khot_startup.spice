@@ -43,4 +43,11 @@ xminvn_ctat ctat_run ctat_sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=
 xmhold_ctat ctat_sense ctat_run ctat_hold vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmthreshold_ctat ctat_hold ptat_bias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* wire load estimate
+cw_chain_top chain_top vss 5f
+cw_ptat_chain ptat_chain vss 5f
+cw_ctat_chain ctat_chain vss 5f
+cw_ptat_sense ptat_sense vss 5f
+cw_ctat_sense ctat_sense vss 5f
+
 .ends khot_startup
