@@ -52,4 +52,11 @@ xdn out a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=
 xcb ibias en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xcs s2 en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
+* wire load estimate
+cw_tail tail vss 3f
+cw_n1 n1 vss 2f
+cw_n2 n2 vss 2f
+cw_s2 s2 vss 2f
+cw_a a vss 2f
+
 .ends khot_comp

@@ -3,9 +3,11 @@
 * timing capacitor, 1.94 pf drawn, about 2 pf with the ramp wiring
 xct ramp vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 
-* reset while cmp is high or run is low
-* 4 um wide: the cmp pulse is only 5 ns at ff_hot, so the discharge needs a tau under 1 ns
+* reset while cmp or rst is high, or run is low
+* cmp discharges the ramp at once, 4 um for a tau under 1 ns, and rst holds it for the fixed time
+* after cmp has fallen, so the cmp edge kick is absorbed and only the fixed rst edge is seen
 xrc ramp cmp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrh ramp rst vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrr ramp run_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * steering, minimum width to keep the sel edge charge small
@@ -35,6 +37,22 @@ xrd2 d2 d3 vss sky130_fd_pr__res_high_po w=0.35 l=300
 xrd3 d3 d4 vss sky130_fd_pr__res_high_po w=0.35 l=300
 xrd4 d4 vss vss sky130_fd_pr__res_high_po w=0.35 l=300
 
+* reset one-shot
+* cmp empties q and holds it, then 300 kohm refills it, so the ramp stays at 0 for a fixed time
+* after the comparator has fallen and every period restarts from the same settled state
+xqa q cmp vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.52 ps=2.52
+xrq vdd q vss sky130_fd_pr__res_high_po w=0.35 l=300
+xcq q vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+
+* reset driver, 0.5 um first stage: quick enough for a 10 ns cmp pulse at ss_cold,
+* long enough to keep the crossover current on the slow q edge small
+xq1p r1 q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.52 ps=2.52
+xq1n r1 q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xq2p r2 r1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.52 ps=2.52
+xq2n r2 r1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xq3p rst r2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.52 ps=2.52
+xq3n rst r2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
 * pulse stretcher
 * an rc pull-up on the nand node holds osc for 140 to 180 ns, so the reset pulse itself stays short
 * 0.84 um: empties the 100 ff within the cmp pulse
@@ -59,5 +77,13 @@ xb2n z y vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 p
 * drives one kit inverter
 xb3p osc z vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.49 as=0.49 pd=4.26 ps=4.26
 xb3n osc z vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.52 ps=2.52
+
+* wire load estimate
+cw_ramp ramp vss 20f
+cw_vth vth vss 8f
+cw_cmp cmp vss 8f
+cw_osc osc vss 8f
+cw_rst rst vss 5f
+cw_q q vss 3f
 
 .ends khot_timing

@@ -34,9 +34,11 @@ ren en_s en 10k
 renb en_bs en_b 10k
 
 xdut vdd 0 en en_b inp inn ibias out khot_comp
-* the comparator output sees the 4 um reset switch and the stretcher gate
+* the comparator output sees the 4 um reset switch, the one-shot and stretcher gates and its wire
 xrc 0 out 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xqa 0 out 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.52 ps=2.52
 xsa 0 out 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.52 ps=2.52
+cwire out 0 8f
 
 .control
 set num_threads=1
