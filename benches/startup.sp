@@ -1,13 +1,13 @@
 * khot_core start-up from a supply ramp and after enable, loaded by khot_timing and khot_comp
 
-.param ramp=100u low=220u high=250u stop=350u
+.param ramp=100u low=220u high=320u stop=420u
 
 * supplies: analog blocks, start-up alone, logic load
 vsupply vdd 0 pwl(0 0 {ramp} {vdd})
 vstartup vdd_startup 0 pwl(0 0 {ramp} {vdd})
 vlogic vdd_logic 0 pwl(0 0 {ramp} {vdd})
 
-* enable follows the supply, then low and high again
+* enable follows the supply, then low for 100 us (the gate nets take tens of microseconds to reach the rail) and high again
 ven en_source 0 pwl(0 0 {ramp} {vdd} {low} {vdd} {low+5n} 0 {high} 0 {high+5n} {vdd})
 venb en_b_source 0 pwl(0 0 {low} 0 {low+5n} {vdd} {high} {vdd} {high+5n} 0)
 ren en_source en 10k
@@ -35,7 +35,7 @@ xosc_load osc 0 0 vdd_logic vdd_logic osc_b sky130_fd_sc_hd__inv_1
 .control
 set num_threads=1
 save i(vptat_return) i(vctat_return) i(vstartup) i(vsupply)
-tran 50n 350u 0 200n
+tran 50n 420u 0 200n
 let ptat_loop = i(vptat_return)
 let ctat_loop = i(vctat_return)
 let istartup = -i(vstartup)
@@ -46,7 +46,7 @@ wrdata startup.dat ptat_loop ctat_loop istartup ianalog
 echo "ramp_start_s 0" > startup.events
 echo "ramp_end_s 100e-6" >> startup.events
 echo "enable_low_s 220e-6" >> startup.events
-echo "enable_high_s 250e-6" >> startup.events
-echo "end_s 350e-6" >> startup.events
+echo "enable_high_s 320e-6" >> startup.events
+echo "end_s 420e-6" >> startup.events
 .endc
 .end
