@@ -32,7 +32,8 @@ xwindow_l window_b 0 0 vddd vddd window_l sky130_fd_sc_hd__inv_1
 
 * conversion control in icarus
 ato_logic [clk_l enable_l start_l window_l osc_out] [dclk denable dstart dwindow dosc] to_logic
-.model to_logic adc_bridge in_low={0.3*vdd} in_high={0.7*vdd}
+* one threshold: an unknown state between two would reach the logic as an extra posedge
+.model to_logic adc_bridge in_low={0.5*vdd} in_high={0.5*vdd}
 actrl [dclk denable dstart dwindow dosc]
 + [dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 ddone dsel drun] ctrl
 .model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/khot_ctrl.vvp"]
@@ -62,6 +63,8 @@ xref_threshold2 ref_threshold_mid 0 0 sky130_fd_pr__res_high_po w=0.35 l=1500
 eref_iptat ref_iptat 0 ref_ith 0 0.5
 eref_ictat ref_ictat 0 ref_ith 0 0.5
 xref_comp vddr 0 ref_en ref_en_b ref_ith ref_ith ref_ibias ref_cmp khot_comp
+
+.options method=gear
 
 .control
 set num_threads=1
