@@ -25,9 +25,24 @@ khotsense is an on-die temperature sensor for SKY130 built for a wireless sensor
 
 ## Results
 
-Each figure below comes from the schematic (no layout is drawn yet), run by `signoff run signoff/khotsense.toml` in CI, at the corners of the specification: tt (tt, 1.2 V, 27 degC), ss_cold (ss, 1.1 V, 0 degC, res and cap low) and ff_hot (ff, 1.5 V, 70 degC, res and cap high). The limits are the specification's.
+Each figure below comes from the schematic, because no layout is drawn yet. The corners are those of the specification: tt (tt, 1.2 V, 27 degC), ss_cold (ss, 1.1 V, 0 degC, res and cap low) and ff_hot (ff, 1.5 V, 70 degC, res and cap high). The limits are the specification's.
 
-RESULTS_TABLE
+| Row (the specification's limit) | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| function_typical, function_corners: code against 32 x IPTAT/ICTAT of a reference core at DC (LSB) | -2 to 2 | -0.25 (n = 37) | -0.23 (n = 27) | -0.36 (n = 65) |
+| conversion_time, 32-period window, start to done (ms) | at most 0.6 | 0.398 | 0.384 | 0.533 |
+| power, analog supply during conversion (uW) | at most 3 (stretch 2) | 1.19 | 1.23 | 1.41 |
+| residual of the two-point fit over 0 to 70 degC at 1.2 V, before quantization (degC) | at most 2.0 | 0.51 | 0.40 | 0.63 |
+| resolution with the 256-period window (degC/LSB) | at most 0.8 | 0.53 | 0.62 | 0.45 |
+| supply_shift from 1.1 to 1.5 V (degC) | at most 3.0, judged at tt | 0.85 | | |
+| startup, both loops settled from a 100 us ramp, 30 mismatch samples (us) | at most 200, judged at ss_cold | | 127.0 to 131.5 | |
+| startup_corners (us) | at most 200 | 107.8 | 129.0 | 110.7 |
+| startup_release, released start-up current as a share of IPTAT (%) | at most 1, judged at ff_hot | | | 0.058 |
+| stability_ptat, stability_ctat, overshoot after a current step (%) | at most 20 | 0.0 / 0.0 | 0.0 / 0.0 | 0.0 / 0.0 |
+| restart after enable on a steady supply (us), the project's own row | at most 200 | 18.9 | 36.7 | 36.3 |
+| powerdown, analog current with enable low (nA), the project's own row | at most 10 | 0.21 | 0.64 | 1.76 |
+
+Power at ss_cold and ff_hot is printed by the convert bench but judged only at tt, as the specification sets it. The figures were made by `signoff sim signoff/khotsense.toml BENCH` for each of the benches convert, core_temp, core_supply, startup and loops over all three corners, with junction areas and estimated wire loads on every block. CI's `signoff run signoff/khotsense.toml` runs the same decks and judges the same rows. The rows of the model (trim_error, trim_error_one_point, agreement), of the logic (logic_bench, logic_reset) and of the flow (flow_setup, flow_hold, flow_route) have no bench yet.
 
 Rows that are not met or whose part is not built yet are listed in signoff/pending, which CI prints after every run.
 
