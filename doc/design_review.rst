@@ -121,8 +121,10 @@ yet, the case says so and stays on the pending list of the sign-off.
      - serious
      - A start held over the settle wait goes straight to ctat_warm with done
        kept low, so done first rises when that conversion loads n.
-     - The control logic carries the fix. The logic bench case that checks
-       done first rises with n comes with the logic bench, not built yet.
+     - The control logic carries the fix. A directed Icarus case among the
+       unit tests (a start during the wait, done must first rise with a
+       conversion's n) runs in CI. The logic bench case comes with the logic
+       bench, not built yet.
 
 The review left four choices to the design: the CTAT loop topology, the
 comparator's hysteresis scheme, the mid-swing held by the DC benches, and the

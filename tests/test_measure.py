@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from khotsense import measure
+from signals import step_response
 
 KELVIN = 273.15
 SWEEP = np.arange(0.0, 71.0)
@@ -136,15 +137,6 @@ def test_current_ratio_rejects_a_negative_current():
 
 
 # overshoot
-
-def step_response(time, step, baseline, delta, damping, frequency=20e3):
-    omega = 2 * math.pi * frequency
-    ringing = omega * math.sqrt(1 - damping**2)
-    after = np.clip(time - step, 0, None)
-    shape = 1 - np.exp(-damping * omega * after) * (
-        np.cos(ringing * after) + damping / math.sqrt(1 - damping**2) * np.sin(ringing * after))
-    return baseline + delta * np.where(time >= step, shape, 0.0)
-
 
 @pytest.mark.parametrize("delta", [10e-9, -10e-9])
 def test_overshoot_of_a_second_order_step(delta):

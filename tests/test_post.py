@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 from khotsense import post
+from signals import step_response
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 KELVIN = 273.15
@@ -53,15 +54,6 @@ def core_supply(folder):
         np.full(temperature.size, 100e-9), np.full(temperature.size, 100e-9)])
 
 
-def response(time, step, baseline, delta, damping, frequency=20e3):
-    omega = 2 * math.pi * frequency
-    ringing = omega * math.sqrt(1 - damping**2)
-    after = np.clip(time - step, 0, None)
-    shape = 1 - np.exp(-damping * omega * after) * (
-        np.cos(ringing * after) + damping / math.sqrt(1 - damping**2) * np.sin(ringing * after))
-    return baseline + delta * np.where(time >= step, shape, 0.0)
-
-
 def overshoot_of(damping):
     return 100 * math.exp(-math.pi * damping / math.sqrt(1 - damping**2))
 
@@ -69,8 +61,8 @@ def overshoot_of(damping):
 def loops(folder):
     time = uneven_time(5e-3, (1e-3, 1.1e-3), (3e-3, 3.1e-3))
     write_table(folder / "loops.dat", ["time", "ctat_loop", "ptat_loop"], [
-        time, response(time, 3e-3, 80e-9, -4e-9, 0.7),
-        response(time, 1e-3, 100e-9, 5e-9, 0.456) + response(time, 3e-3, 0.0, -2e-9, 0.9)])
+        time, step_response(time, 3e-3, 80e-9, -4e-9, 0.7),
+        step_response(time, 1e-3, 100e-9, 5e-9, 0.456) + step_response(time, 3e-3, 0.0, -2e-9, 0.9)])
     write_events(folder / "loops.events", {"ptat_step_s": 1e-3, "ctat_step_s": 3e-3, "end_s": 5e-3})
 
 
