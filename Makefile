@@ -52,3 +52,9 @@ check: test signoff
 
 convert: build
 	signoff sim signoff/khotsense.toml convert --corner tt
+
+.PHONY: plots
+
+plots: build
+	signoff sim signoff/khotsense.toml core_temp
+	$(PYTHON) scripts/plot_curves.py
