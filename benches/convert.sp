@@ -1,14 +1,13 @@
-* khotsense whole-circuit conversion, 32-period window, against a reference core at DC
+* khotsense whole-circuit conversion, 32-period window, against the converting core's own currents
 
 .include $ROOT/circuits/khot_top.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .param t_enable=2u t_start=270u
 
-* supplies: analog blocks, logic and interface, reference core
+* supplies: analog blocks, logic and interface
 vanalog vdda 0 {vdd}
 vlogic vddd 0 {vdd}
-vreference vddr 0 {vdd}
 
 * bench inputs through 10 kohm, 2 ns edges
 vclk clk_source 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
@@ -44,38 +43,27 @@ afrom_logic [dsel drun ddone dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0]
 * outputs loaded by kit inverters
 xdone_load done 0 0 vddd vddd done_b sky130_fd_sc_hd__inv_1
 
-* the sensor
-xtop vdda vddd 0 enable sel_in run_in osc_out ptat_return ctat_return khot_top
+* the sensor, its output currents read on their way to the oscillator
+xtop vdda vddd 0 enable sel_in run_in osc_out ptat_return ctat_return iptat_core ictat_core iptat ictat khot_top
 vptat_return ptat_return 0 0
 vctat_return ctat_return 0 0
-
-* reference core, outputs held at mid-swing of its own threshold
-xref_core vddr 0 ref_en ref_en_b ref_iptat ref_ictat ref_ith ref_ibias ref_ptat_gate ref_ctat_gate
-+ ref_ptat_drive ref_ctat_drive ref_ptat_bias ref_ctat_bias ref_ptat_return ref_ctat_return khot_core
-xref_startup vddr 0 ref_en ref_en_b ref_ptat_gate ref_ctat_gate ref_ptat_drive ref_ctat_drive
-+ ref_ptat_bias ref_ctat_bias khot_startup
-vref_ptat_return ref_ptat_return 0 0
-vref_ctat_return ref_ctat_return 0 0
-rref_en vddr ref_en 10k
-rref_en_b ref_en_b 0 10k
-xref_threshold ref_ith ref_threshold_mid 0 sky130_fd_pr__res_high_po w=0.35 l=1500
-xref_threshold2 ref_threshold_mid 0 0 sky130_fd_pr__res_high_po w=0.35 l=1500
-eref_iptat ref_iptat 0 ref_ith 0 0.5
-eref_ictat ref_ictat 0 ref_ith 0 0.5
-xref_comp vddr 0 ref_en ref_en_b ref_ith ref_ith ref_ibias ref_cmp khot_comp
+viptat iptat_core iptat 0
+victat ictat_core ictat 0
 
 .options method=gear
 
 .control
 set num_threads=1
-save i(vanalog) vddd start done n9 n8 n7 n6 n5 n4 n3 n2 n1 n0
-+ i(eref_iptat) i(eref_ictat) i(vptat_return) i(vctat_return)
+save i(vanalog) vddd start done sel_in run_in n9 n8 n7 n6 n5 n4 n3 n2 n1 n0
++ i(viptat) i(victat) i(vptat_return) i(vctat_return)
 tran 100n 1.05m 0 50n
 
 let ianalog = -i(vanalog)
+let iptat = i(viptat)
+let ictat = i(victat)
 set wr_singlescale
 set wr_vecnames
-wrdata convert.dat ianalog start done
+wrdata convert.dat ianalog start done sel_in run_in iptat ictat
 
 * code held on the outputs at the end of the run
 let last = length(time) - 1
@@ -85,17 +73,13 @@ let n = 512*(n9[last] gt half) + 256*(n8[last] gt half) + 128*(n7[last] gt half)
 + + 64*(n6[last] gt half) + 32*(n5[last] gt half) + 16*(n4[last] gt half)
 + + 8*(n3[last] gt half) + 4*(n2[last] gt half) + 2*(n1[last] gt half) + (n0[last] gt half)
 
-* reference currents and loop currents over the conversion
-meas tran iptat_ref avg i(eref_iptat) from=300u to=1.05m
-meas tran ictat_ref avg i(eref_ictat) from=300u to=1.05m
+* loop currents over the conversion
 meas tran ptat_loop avg i(vptat_return) from=300u to=1.05m
 meas tran ctat_loop avg i(vctat_return) from=300u to=1.05m
 
 echo "vdd $&supply" > convert.events
 echo "window 32" >> convert.events
 echo "n $&n" >> convert.events
-echo "iptat_ref $&iptat_ref" >> convert.events
-echo "ictat_ref $&ictat_ref" >> convert.events
 
 let ptat_loop_na = ptat_loop * 1e9
 let ctat_loop_na = ctat_loop * 1e9

@@ -25,6 +25,8 @@ xbias ibias ibias 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.5
 iptat_step 0 ptat_drive pwl(0 0 {ptat_step} 0 {ptat_step+10n} 3n)
 ictat_step 0 ctat_drive pwl(0 0 {ctat_step} 0 {ctat_step+10n} 10n)
 
+.options method=gear
+
 .control
 set num_threads=1
 save i(vptat_return) i(vctat_return)

@@ -1,6 +1,6 @@
 * khot_core start-up from a supply ramp and after enable, loaded by khot_timing and khot_comp
 
-.param ramp=100u low=220u high=320u stop=420u
+.param ramp=100u low=260u high=360u alone=580u stop=640u
 
 * supplies: analog blocks, start-up alone, logic load
 vsupply vdd 0 pwl(0 0 {ramp} {vdd})
@@ -13,6 +13,12 @@ venb en_b_source 0 pwl(0 0 {low} 0 {low+5n} {vdd} {high} {vdd} {high+5n} 0)
 ren en_source en 10k
 renb en_b_source en_b 10k
 
+* the start-up alone is disabled at the end, so the loops show their operating point without it
+ven_startup en_startup_source 0 pwl(0 0 {ramp} {vdd} {low} {vdd} {low+5n} 0 {high} 0 {high+5n} {vdd} {alone} {vdd} {alone+5n} 0)
+venb_startup en_b_startup_source 0 pwl(0 0 {low} 0 {low+5n} {vdd} {high} {vdd} {high+5n} 0 {alone} 0 {alone+5n} {vdd})
+ren_startup en_startup_source en_startup 10k
+renb_startup en_b_startup_source en_b_startup 10k
+
 * sel and run held low, their complements high
 vlow low_source 0 0
 vhigh high_source 0 pwl(0 0 {ramp} {vdd})
@@ -22,7 +28,7 @@ rsel_b high_source sel_b 10k
 rrun_b high_source run_b 10k
 
 xdut vdd 0 en en_b iptat ictat ith ibias ptat_gate ctat_gate ptat_drive ctat_drive ptat_bias ctat_bias ptat_return ctat_return khot_core
-xstart vdd_startup 0 en en_b ptat_gate ctat_gate ptat_drive ctat_drive ptat_bias ctat_bias khot_startup
+xstart vdd_startup 0 en_startup en_b_startup ptat_gate ctat_gate ptat_drive ctat_drive ptat_bias ctat_bias khot_startup
 vptat_return ptat_return 0 0
 vctat_return ctat_return 0 0
 
@@ -32,10 +38,12 @@ xosc_load osc 0 0 vdd_logic vdd_logic osc_b sky130_fd_sc_hd__inv_1
 
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
+.options method=gear
+
 .control
 set num_threads=1
 save i(vptat_return) i(vctat_return) i(vstartup) i(vsupply)
-tran 50n 420u 0 200n
+tran 50n 640u 0 200n
 let ptat_loop = i(vptat_return)
 let ctat_loop = i(vctat_return)
 let istartup = -i(vstartup)
@@ -45,8 +53,9 @@ set wr_vecnames
 wrdata startup.dat ptat_loop ctat_loop istartup ianalog
 echo "ramp_start_s 0" > startup.events
 echo "ramp_end_s 100e-6" >> startup.events
-echo "enable_low_s 220e-6" >> startup.events
-echo "enable_high_s 320e-6" >> startup.events
-echo "end_s 420e-6" >> startup.events
+echo "enable_low_s 260e-6" >> startup.events
+echo "enable_high_s 360e-6" >> startup.events
+echo "startup_off_s 580e-6" >> startup.events
+echo "end_s 640e-6" >> startup.events
 .endc
 .end

@@ -1,4 +1,5 @@
 .subckt khot_top vdda vddd vss enable sel_in run_in osc_out ptat_return ctat_return
++ iptat_core ictat_core iptat ictat
 
 * enable, sel and run buffered by kit inverters
 xenable_b enable vss vss vddd vddd en_b sky130_fd_sc_hd__inv_1
@@ -9,7 +10,8 @@ xrun_b run_in vss vss vddd vddd run_b sky130_fd_sc_hd__inv_1
 xrun run_b vss vss vddd vddd run sky130_fd_sc_hd__inv_1
 
 * sensing core and its start-up
-xcore vdda vss en en_b iptat ictat ith ibias ptat_gate ctat_gate ptat_drive ctat_drive
+* the core outputs leave as their own ports, so a bench can read each current on its way to the oscillator
+xcore vdda vss en en_b iptat_core ictat_core ith ibias ptat_gate ctat_gate ptat_drive ctat_drive
 + ptat_bias ctat_bias ptat_return ctat_return khot_core
 xstartup vdda vss en en_b ptat_gate ctat_gate ptat_drive ctat_drive ptat_bias ctat_bias
 + khot_startup

@@ -134,24 +134,27 @@ def overshoot(time, current, step, stop, share=0.1, least_change=1e-3):
     return max(0.0, excess)
 
 
-def settle_time(time, currents, start, stop, band=0.02, share=0.05):
-    """Last time in [start, stop) at which any current lies outside band of its own final value, from start."""
+def settle_time(time, currents, targets, start, stop, band=0.02):
+    """Last time in [start, stop) at which any current lies outside band of its target, from start.
+
+    A current still outside its band at stop never settled, and gives the whole window.
+    """
     index = np.flatnonzero((time >= start) & (time < stop))
     if index.size < 2:
         raise ValueError(f"no samples between {start:g} and {stop:g} s")
     latest = start
     for name, current in currents.items():
-        final = tail_mean(time, current, start, stop, share)
-        limit = band * abs(final)
-        outside = np.abs(current[index] - final) > limit
+        target = targets[name]
+        limit = band * abs(target)
+        outside = np.abs(current[index] - target) > limit
         if outside[-1]:
-            raise ValueError(f"{name} never enters its band between {start:g} and {stop:g} s")
+            return stop - start
         if not outside.any():
             continue
 
         # interpolate the crossing into the band
         last = index[np.flatnonzero(outside)[-1]]
-        edge = final + np.copysign(limit, current[last] - final)
+        edge = target + np.copysign(limit, current[last] - target)
         fraction = (edge - current[last]) / (current[last + 1] - current[last])
         latest = max(latest, time[last] + fraction * (time[last + 1] - time[last]))
     return latest - start
@@ -166,6 +169,21 @@ def conversion_window(time, start, done, vdd):
     if end is None:
         raise ValueError("done does not rise through vdd/2 after the start edge")
     return begin, end
+
+
+def count_windows(time, start, done, sel, run, vdd):
+    """CTAT phase (run rising to sel rising) and PTAT phase (run rising again to done rising) of one conversion."""
+    begin, end = conversion_window(time, start, done, vdd)
+    ctat_begin = rising_edge(time, run, vdd / 2, after=begin)
+    if ctat_begin is None or ctat_begin >= end:
+        raise ValueError("run does not rise between the start edge and done")
+    ctat_end = rising_edge(time, sel, vdd / 2, after=ctat_begin)
+    if ctat_end is None or ctat_end >= end:
+        raise ValueError("sel does not rise between the CTAT phase and done")
+    ptat_begin = rising_edge(time, run, vdd / 2, after=ctat_end)
+    if ptat_begin is None or ptat_begin >= end:
+        raise ValueError("run does not rise again between sel and done")
+    return (ctat_begin, ctat_end), (ptat_begin, end)
 
 
 def code_error(code, window, iptat, ictat):

@@ -118,6 +118,7 @@ def core_temp(folder):
     return [
         ("residual_degc", residual),
         ("resolution_degc", step),
+        ("ratio_27c", measure.nearest(temperature, ratio, 27.0)),
         ("iptat_na", measure.nearest(temperature, data["iptat"], 27.0) * 1e9),
         ("ictat_na", measure.nearest(temperature, data["ictat"], 27.0) * 1e9),
         ("ptat_loop_na", ptat_loop * 1e9),
@@ -177,57 +178,65 @@ def startup(folder):
     time, data = read_table(path, ["ptat_loop", "ctat_loop", "istartup", "ianalog"])
     rising(path, time, strict=False)
     events_path = folder / "startup.events"
-    names = ["ramp_start_s", "ramp_end_s", "enable_low_s", "enable_high_s", "end_s"]
+    names = ["ramp_start_s", "ramp_end_s", "enable_low_s", "enable_high_s", "startup_off_s", "end_s"]
     events = read_events(events_path, names)
     in_order(events_path, events, names)
-    ramp_start = events["ramp_start_s"]
-    enable_low = events["enable_low_s"]
-    enable_high = events["enable_high_s"]
-    end = events["end_s"]
+    windows = ((events["ramp_start_s"], events["enable_low_s"]), (events["enable_high_s"], events["startup_off_s"]))
     currents = {name: data[name] for name in ("ptat_loop", "ctat_loop")}
 
     with blame(path.name):
-        finals = {}
-        for start, stop in ((ramp_start, enable_low), (enable_high, end)):
+        # operating point with the start-up disabled, in the same run
+        targets = {name: measure.final_current(time, current, events["startup_off_s"], events["end_s"], name, 1 / 3)
+                   for name, current in currents.items()}
+
+        settles, shares, errors = [], [], []
+        for start, stop in windows:
+            settles.append(measure.settle_time(time, currents, targets, start, stop))
+            released = measure.tail_mean(time, data["istartup"], start, stop, 0.05)
+            shares.append(abs(released) / targets["ptat_loop"] * 100)
             for name, current in currents.items():
-                finals[name, stop] = measure.final_current(time, current, start, stop, name)
-        settle = measure.settle_time(time, currents, ramp_start, enable_low)
-        restart = measure.settle_time(time, currents, enable_high, end)
-        released = measure.tail_mean(time, data["istartup"], ramp_start, enable_low, 0.05)
-        powerdown = measure.tail_mean(time, data["ianalog"], enable_low, enable_high, 0.2)
+                final = measure.tail_mean(time, current, start, stop, 0.05)
+                errors.append(abs(final / targets[name] - 1) * 100)
+        powerdown = measure.tail_mean(time, data["ianalog"], events["enable_low_s"], events["enable_high_s"], 0.2)
     return [
-        ("settle_us", settle * 1e6),
-        ("restart_us", restart * 1e6),
-        ("release_share_pct", abs(released) / finals["ptat_loop", enable_low] * 100),
+        ("settle_us", settles[0] * 1e6),
+        ("restart_us", settles[1] * 1e6),
+        ("release_share_pct", max(shares)),
+        ("operating_error_pct", max(errors)),
         ("powerdown_na", abs(powerdown) * 1e9),
-        ("ptat_loop_na", finals["ptat_loop", enable_low] * 1e9),
-        ("ctat_loop_na", finals["ctat_loop", enable_low] * 1e9),
+        ("ptat_loop_na", targets["ptat_loop"] * 1e9),
+        ("ctat_loop_na", targets["ctat_loop"] * 1e9),
     ]
 
 
 def convert(folder):
     path = folder / "convert.dat"
-    time, data = read_table(path, ["ianalog", "start", "done"])
+    time, data = read_table(path, ["ianalog", "start", "done", "sel_in", "run_in", "iptat", "ictat"])
     rising(path, time, strict=False)
     events_path = folder / "convert.events"
-    events = read_events(events_path, ["vdd", "window", "n", "iptat_ref", "ictat_ref"])
+    events = read_events(events_path, ["vdd", "window", "n"])
     if events["vdd"] <= 0:
         raise InputError(f"{events_path.name}: vdd is not positive")
-    for name in ("iptat_ref", "ictat_ref"):
-        if events[name] < measure.LEAST_LOOP_CURRENT:
-            raise InputError(f"{events_path.name}: {name} is {events[name]:.3g} A, under 1 nA")
 
+    # each current averaged over the phase in which it charges the ramp
     with blame(path.name):
         begin, end = measure.conversion_window(time, data["start"], data["done"], events["vdd"])
+        ctat_phase, ptat_phase = measure.count_windows(time, data["start"], data["done"], data["sel_in"],
+                                                       data["run_in"], events["vdd"])
         current = measure.time_mean(time, data["ianalog"], begin, end)
-    error = measure.code_error(events["n"], events["window"], events["iptat_ref"], events["ictat_ref"])
+        iptat = measure.time_mean(time, data["iptat"], *ptat_phase)
+        ictat = measure.time_mean(time, data["ictat"], *ctat_phase)
+        for name, value in (("iptat", iptat), ("ictat", ictat)):
+            if value < measure.LEAST_LOOP_CURRENT:
+                raise ValueError(f"{name} averages {value:.3g} A over its phase, under 1 nA")
+    error = measure.code_error(events["n"], events["window"], iptat, ictat)
     return [
         ("code_error_lsb", error),
         ("conversion_ms", (end - begin) * 1e3),
         ("analog_power_uw", abs(current) * events["vdd"] * 1e6),
         ("n", events["n"]),
-        ("iptat_ref_na", events["iptat_ref"] * 1e9),
-        ("ictat_ref_na", events["ictat_ref"] * 1e9),
+        ("iptat_na", iptat * 1e9),
+        ("ictat_na", ictat * 1e9),
     ]
 
 

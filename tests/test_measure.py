@@ -177,14 +177,24 @@ def test_settle_time_takes_the_later_loop(ptat_tau, ctat_tau, expected):
         "ptat_loop": settling(time, 10e-6, 100e-9, ptat_tau),
         "ctat_loop": settling(time, 10e-6, 80e-9, ctat_tau, above=True),
     }
-    assert measure.settle_time(time, currents, 10e-6, 500e-6) == pytest.approx(expected, rel=1e-4)
+    targets = {"ptat_loop": 100e-9, "ctat_loop": 80e-9}
+    assert measure.settle_time(time, currents, targets, 10e-6, 500e-6) == pytest.approx(expected, rel=1e-4)
 
 
-def test_settle_time_rejects_a_current_that_never_settles():
-    time = uneven_time(600e-6)
-    currents = {"ptat_loop": 100e-9 * time / 500e-6}
-    with pytest.raises(ValueError):
-        measure.settle_time(time, currents, 10e-6, 500e-6)
+def test_settle_time_is_taken_against_the_target():
+    time = uneven_time(600e-6, (10e-6, 200e-6))
+    currents = {"ptat_loop": settling(time, 10e-6, 100e-9, 20e-6)}
+    near = measure.settle_time(time, currents, {"ptat_loop": 101e-9}, 10e-6, 500e-6)
+    assert near == pytest.approx(20e-6 * math.log(100 / 1.02), rel=1e-3)
+
+
+@pytest.mark.parametrize("currents", [
+    {"ptat_loop": np.full(4001, 123e-9)},
+    {"ptat_loop": np.linspace(0, 100e-9, 4001)},
+])
+def test_settle_time_of_a_loop_off_its_target_is_the_whole_window(currents):
+    time = np.linspace(0, 600e-6, 4001)
+    assert measure.settle_time(time, currents, {"ptat_loop": 100e-9}, 10e-6, 500e-6) == pytest.approx(490e-6)
 
 
 def test_final_current_rejects_a_loop_that_never_started():
@@ -224,6 +234,27 @@ def test_conversion_window_rejects_no_start_edge():
     time = np.linspace(0, 1e-3, 10001)
     with pytest.raises(ValueError):
         measure.conversion_window(time, np.zeros(time.size), pulses(time, 1.2, [20e-6]), 1.2)
+
+
+def test_count_windows_split_the_phases():
+    time = np.linspace(0, 1e-3, 100001)
+    start = pulses(time, 1.2, [50e-6, 60e-6])
+    done = pulses(time, 1.2, [20e-6, 51e-6, 480e-6])
+    sel = pulses(time, 1.2, [260e-6, 481e-6])
+    run = pulses(time, 1.2, [60e-6, 260e-6, 264e-6, 481e-6])
+    ctat, ptat = measure.count_windows(time, start, done, sel, run, 1.2)
+    assert ctat == pytest.approx((60.005e-6, 260.005e-6), abs=1e-11)
+    assert ptat == pytest.approx((264.005e-6, 480.005e-6), abs=1e-11)
+
+
+def test_count_windows_reject_a_phase_switch_after_done():
+    time = np.linspace(0, 1e-3, 100001)
+    start = pulses(time, 1.2, [50e-6, 60e-6])
+    done = pulses(time, 1.2, [20e-6, 51e-6, 480e-6])
+    sel = pulses(time, 1.2, [490e-6])
+    run = pulses(time, 1.2, [60e-6, 500e-6])
+    with pytest.raises(ValueError):
+        measure.count_windows(time, start, done, sel, run, 1.2)
 
 
 def test_code_error_is_signed():

@@ -71,16 +71,16 @@ def rise(time, start, stop, final, tau):
 
 
 def startup(folder):
-    time = uneven_time(1e-3, (10e-6, 200e-6), (580e-6, 585e-6), (600e-6, 800e-6))
-    ptat = rise(time, 10e-6, 500e-6, 100e-9, 20e-6) + rise(time, 600e-6, 1.1e-3, 105e-9, 15e-6)
-    ctat = rise(time, 10e-6, 500e-6, 80e-9, 10e-6) + rise(time, 600e-6, 1.1e-3, 78e-9, 25e-6)
-    startup_current = 0.5e-9 + np.where(time < 100e-6, 50e-9, 0.0)
+    time = uneven_time(1.2e-3, (10e-6, 200e-6), (480e-6, 500e-6), (580e-6, 585e-6), (600e-6, 800e-6), (980e-6, 1e-3))
+    ptat = rise(time, 10e-6, 500e-6, 100e-9, 20e-6) + rise(time, 600e-6, 1.2e-3, 100e-9, 15e-6)
+    ctat = rise(time, 10e-6, 500e-6, 80e-9, 10e-6) + rise(time, 600e-6, 1.2e-3, 80e-9, 25e-6)
+    startup_current = np.where(time < 100e-6, 50e-9, 0.0) + np.where(time < 600e-6, 0.5e-9, 0.3e-9)
     powered_down = (time >= 500e-6) & (time <= 600e-6)
     analog = np.where(powered_down, 10e-9 - 8e-9 * (time - 500e-6) / 100e-6, 1e-6)
     write_table(folder / "startup.dat", ["time", "ptat_loop", "ctat_loop", "istartup", "ianalog"],
                 [time, ptat, ctat, startup_current, analog])
     write_events(folder / "startup.events", {"ramp_start_s": 10e-6, "ramp_end_s": 110e-6, "enable_low_s": 500e-6,
-                                             "enable_high_s": 600e-6, "end_s": 1e-3})
+                                             "enable_high_s": 600e-6, "startup_off_s": 1e-3, "end_s": 1.2e-3})
 
 
 def logic(time, vdd, edges):
@@ -94,10 +94,13 @@ def logic(time, vdd, edges):
 def convert(folder):
     time = np.unique(np.concatenate([np.linspace(0, 1e-3, 20001), np.linspace(50e-6, 60e-6, 1001),
                                      np.linspace(480e-6, 480.1e-6, 11)]))
-    write_table(folder / "convert.dat", ["time", "start", "ianalog", "done"], [
-        time, logic(time, 1.5, [50e-6, 60e-6]), 0.8e-6 + 0.4e-6 * time / 1e-3, logic(time, 1.5, [20e-6, 51e-6, 480e-6])])
-    write_events(folder / "convert.events", {"vdd": 1.5, "window": 32, "n": 37, "iptat_ref": 115e-9,
-                                             "ictat_ref": 100e-9})
+    ctat_phase = (time > 55e-6) & (time < 262e-6)
+    write_table(folder / "convert.dat", ["time", "start", "ianalog", "done", "sel_in", "run_in", "iptat", "ictat"], [
+        time, logic(time, 1.5, [50e-6, 60e-6]), 0.8e-6 + 0.4e-6 * time / 1e-3,
+        logic(time, 1.5, [20e-6, 51e-6, 480e-6]), logic(time, 1.5, [260e-6, 481e-6]),
+        logic(time, 1.5, [60e-6, 260e-6, 264e-6, 481e-6]),
+        np.where(time > 262e-6, 115e-9, 130e-9), np.where(ctat_phase, 100e-9, 90e-9)])
+    write_events(folder / "convert.events", {"vdd": 1.5, "window": 32, "n": 37})
 
 
 BENCHES = {"core_temp": core_temp, "core_supply": core_supply, "loops": loops, "startup": startup,
@@ -121,6 +124,7 @@ def test_core_temp_figures(tmp_path):
     figures = values("core_temp", tmp_path)
     assert figures["residual_degc"] < 1e-4
     assert figures["resolution_degc"] == pytest.approx(1 / (256 * (ratio_law(1.0) - ratio_law(0.0))), rel=1e-5)
+    assert figures["ratio_27c"] == pytest.approx(ratio_law(27.0), rel=1e-7)
     assert figures["iptat_na"] == pytest.approx(100 * ratio_law(27.0), rel=1e-7)
     assert figures["ictat_na"] == pytest.approx(100, rel=1e-7)
     assert figures["ptat_loop_na"] == pytest.approx(100, rel=1e-7)
@@ -145,9 +149,39 @@ def test_startup_figures(tmp_path):
     assert figures["settle_us"] == pytest.approx(20 * math.log(50), rel=1e-4)
     assert figures["restart_us"] == pytest.approx(25 * math.log(50), rel=1e-4)
     assert figures["release_share_pct"] == pytest.approx(0.5, rel=1e-6)
+    assert figures["operating_error_pct"] < 1e-4
     assert figures["powerdown_na"] == pytest.approx(2.8, rel=1e-6)
     assert figures["ptat_loop_na"] == pytest.approx(100, rel=1e-6)
     assert figures["ctat_loop_na"] == pytest.approx(80, rel=1e-6)
+
+
+def held_high(start, stop, share):
+    def change(time, value):
+        return value * (1 + share) if start <= time < stop else value
+    return change
+
+
+@pytest.mark.parametrize("window, settle, restart", [
+    ((10e-6, 500e-6), 490.0, 25 * math.log(50)),
+    ((600e-6, 1e-3), 20 * math.log(50), 400.0),
+])
+def test_startup_judges_loops_against_their_operating_point(window, settle, restart, tmp_path):
+    startup(tmp_path)
+    rewrite("startup.dat", "ptat_loop", held_high(*window, 0.23))(tmp_path)
+    figures = dict(post.figures("startup", tmp_path))
+    assert figures["settle_us"] == pytest.approx(settle, rel=1e-4)
+    assert figures["restart_us"] == pytest.approx(restart, rel=1e-4)
+    assert figures["operating_error_pct"] == pytest.approx(23, rel=1e-3)
+    assert figures["ptat_loop_na"] == pytest.approx(100, rel=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [(2e-9, 0.7e-9), (0.7e-9, 2e-9)])
+def test_startup_release_share_takes_the_worse_window(first, second, tmp_path):
+    startup(tmp_path)
+    rewrite("startup.dat", "istartup",
+            lambda time, value: value if time < 110e-6 else (first if time < 600e-6 else second))(tmp_path)
+    figures = dict(post.figures("startup", tmp_path))
+    assert figures["release_share_pct"] == pytest.approx(max(first, second) / 100e-9 * 100, rel=1e-6)
 
 
 def test_convert_figures(tmp_path):
@@ -158,8 +192,17 @@ def test_convert_figures(tmp_path):
     current = 0.8e-6 + 0.4e-6 * (begin + end) / 2 / 1e-3
     assert figures["analog_power_uw"] == pytest.approx(current * 1.5 * 1e6, rel=1e-6)
     assert figures["n"] == 37
-    assert figures["iptat_ref_na"] == pytest.approx(115)
-    assert figures["ictat_ref_na"] == pytest.approx(100)
+    assert figures["iptat_na"] == pytest.approx(115)
+    assert figures["ictat_na"] == pytest.approx(100)
+
+
+@pytest.mark.parametrize("column", ["iptat", "ictat"])
+def test_convert_reads_each_current_in_its_own_phase(column, tmp_path):
+    convert(tmp_path)
+    rewrite("convert.dat", column, lambda time, value: value * 1.1)(tmp_path)
+    figures = dict(post.figures("convert", tmp_path))
+    expected = 37 - 32 * 1.15 * (1.1 if column == "iptat" else 1 / 1.1)
+    assert figures["code_error_lsb"] == pytest.approx(expected, abs=1e-6)
 
 
 @pytest.mark.parametrize("bench", BENCHES)
@@ -227,10 +270,6 @@ def garble(line):
     return " ".join(fields)
 
 
-def drift(time, value):
-    return value * (1 + (time - 480e-6) / 10e-6) if 480e-6 <= time < 500e-6 else value
-
-
 FAULTS = [
     ("core_temp", "core_temp.dat", drop_file("core_temp.dat"), "missing"),
     ("core_temp", "core_temp.dat", edit_line("core_temp.dat", 0, lambda line: line.replace("ictat", "ictat_x")), "no column ictat"),
@@ -274,9 +313,10 @@ FAULTS = [
     ("startup", "startup.events", drop_event("startup.events", "enable_high_s"), "no event enable_high_s"),
     ("startup", "startup.dat", edit_line("startup.dat", 200, garble), "line 201 cannot be read"),
     ("startup", "startup.events", edit_line("startup.events", 3, lambda line: "enable_high_s 400e-6"), "not in time order"),
-    ("startup", "startup.dat", keep_lines("startup.dat", 13000), "does not cover"),
+    ("startup", "startup.dat", keep_lines("startup.dat", 15000), "does not cover"),
     ("startup", "startup.dat", rewrite("startup.dat", "ctat_loop", lambda time, value: value * 1e-3), "never started"),
-    ("startup", "startup.dat", rewrite("startup.dat", "ptat_loop", drift), "ptat_loop never enters"),
+    ("startup", "startup.events", drop_event("startup.events", "startup_off_s"), "no event startup_off_s"),
+    ("startup", "startup.dat", rewrite("startup.dat", "ptat_loop", lambda time, value: value if time < 1e-3 else 0.1e-9), "never started"),
     ("convert", "convert.dat", drop_file("convert.dat"), "missing"),
     ("convert", "convert.events", drop_file("convert.events"), "missing"),
     ("convert", "convert.dat", edit_line("convert.dat", 0, lambda line: line.replace("done", "ready")), "no column done"),
@@ -284,7 +324,11 @@ FAULTS = [
     ("convert", "convert.events", edit_line("convert.events", 2, lambda line: "n thirty"), "line 3 is not"),
     ("convert", "convert.dat", edit_line("convert.dat", 10, garble), "line 11 cannot be read"),
     ("convert", "convert.dat", keep_lines("convert.dat", 8000), "done does not rise"),
-    ("convert", "convert.events", edit_line("convert.events", 4, lambda line: "ictat_ref 0.5e-9"), "under 1 nA"),
+    ("convert", "convert.dat", rewrite("convert.dat", "ictat", lambda time, value: value * 1e-3), "under 1 nA"),
+    ("convert", "convert.dat", edit_line("convert.dat", 0, lambda line: line.replace("sel_in", "sel")), "no column sel_in"),
+    ("convert", "convert.dat", rewrite("convert.dat", "sel_in", lambda time, value: 0.0), "sel does not rise"),
+    ("convert", "convert.dat", rewrite("convert.dat", "run_in", lambda time, value: value if time < 200e-6 else 0.0), "run does not rise again"),
+    ("convert", "convert.dat", rewrite("convert.dat", "run_in", lambda time, value: 0.0), "run does not rise between"),
     ("convert", "convert.events", edit_line("convert.events", 0, lambda line: "vdd 0"), "vdd is not positive"),
     ("convert", "convert.events", edit_line("convert.events", 1, lambda line: "window nan"), "window is not a number"),
     ("convert", "convert.dat", rewrite("convert.dat", "start", lambda time, value: value * 0.3), "start never rises"),
