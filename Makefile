@@ -34,7 +34,7 @@ $(COSIM): rtl/khot_ctrl.sv benches/cosim/khot_ctrl_cosim.sv
 deps:
 	$(PYTHON) -m pip install -q -r requirements.txt
 
-build: deps corners cosim
+build: deps corners cosim layout
 
 test: deps
 	$(PYTHON) -m pytest -q tests
@@ -58,3 +58,28 @@ convert: build
 plots: build
 	signoff sim signoff/khotsense.toml core_temp
 	$(PYTHON) scripts/plot_curves.py
+
+# block benches at the crossings of the ranges, outside CI
+.PHONY: crossings
+
+CROSSINGS := build/crossings
+CROSSINGS_JOBS ?= 3
+
+# signoff sim exits non-zero on a missed row as well as on a crash, so its status is left to the report,
+# which fails on any figure that a crash left out
+crossings: cosim
+	@mkdir -p $(CROSSINGS)
+	rm -rf $(CROSSINGS)/runs $(CROSSINGS)/sim.log
+	$(PYTHON) scripts/crossings.py config --out $(CROSSINGS)/crossings.toml
+	signoff sim $(CROSSINGS)/crossings.toml $$($(PYTHON) scripts/crossings.py benches $(CROSSINGS)/crossings.toml) \
+	  -j $(CROSSINGS_JOBS) --out $(CROSSINGS)/runs 2>&1 | tee $(CROSSINGS)/sim.log
+	$(PYTHON) scripts/crossings.py report --config $(CROSSINGS)/crossings.toml --runs $(CROSSINGS)/runs \
+	  --log $(CROSSINGS)/sim.log --out doc/crossings.md
+
+.PHONY: layout layout-plot
+
+layout:
+	$(PYTHON) layout/khot_core.py --out build/layout/khot_core.gds
+
+layout-plot: layout
+	$(PYTHON) scripts/plot_layout.py --gds build/layout/khot_core.gds --out doc/plots/khot_core_layout.png

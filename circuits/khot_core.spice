@@ -173,16 +173,4 @@ xmpdc ctat_gate en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1
 xmndp ptat_drive en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmndc ctat_drive en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* wire load estimate
-cw_ptat_gate ptat_gate vss 10f
-cw_ctat_gate ctat_gate vss 10f
-cw_ptat_drive ptat_drive vss 5f
-cw_ctat_drive ctat_drive vss 5f
-cw_ptat_bias ptat_bias vss 5f
-cw_ctat_bias ctat_bias vss 5f
-cw_iptat iptat vss 20f
-cw_ictat ictat vss 20f
-cw_ith ith vss 10f
-cw_ibias ibias vss 10f
-
 .ends khot_core
