@@ -1,6 +1,6 @@
 * khot_core start-up from a supply ramp and after enable, loaded by khot_timing and khot_comp
 
-.param ramp=100u low=260u high=360u alone=580u stop=640u
+.param ramp=100u low=260u high=360u stop=580u
 
 * supplies: analog blocks, start-up alone, logic load
 vsupply vdd 0 pwl(0 0 {ramp} {vdd})
@@ -8,16 +8,11 @@ vstartup vdd_startup 0 pwl(0 0 {ramp} {vdd})
 vlogic vdd_logic 0 pwl(0 0 {ramp} {vdd})
 
 * enable follows the supply, then low for 100 us (the gate nets take tens of microseconds to reach the rail) and high again
+* each window is longer than the 200 us allowed, so a loop that never settles reads as a miss
 ven en_source 0 pwl(0 0 {ramp} {vdd} {low} {vdd} {low+5n} 0 {high} 0 {high+5n} {vdd})
 venb en_b_source 0 pwl(0 0 {low} 0 {low+5n} {vdd} {high} {vdd} {high+5n} 0)
 ren en_source en 10k
 renb en_b_source en_b 10k
-
-* the start-up alone is disabled at the end, so the loops show their operating point without it
-ven_startup en_startup_source 0 pwl(0 0 {ramp} {vdd} {low} {vdd} {low+5n} 0 {high} 0 {high+5n} {vdd} {alone} {vdd} {alone+5n} 0)
-venb_startup en_b_startup_source 0 pwl(0 0 {low} 0 {low+5n} {vdd} {high} {vdd} {high+5n} 0 {alone} 0 {alone+5n} {vdd})
-ren_startup en_startup_source en_startup 10k
-renb_startup en_b_startup_source en_b_startup 10k
 
 * sel and run held low, their complements high
 vlow low_source 0 0
@@ -28,7 +23,7 @@ rsel_b high_source sel_b 10k
 rrun_b high_source run_b 10k
 
 xdut vdd 0 en en_b iptat ictat ith ibias ptat_gate ctat_gate ptat_drive ctat_drive ptat_bias ctat_bias ptat_return ctat_return khot_core
-xstart vdd_startup 0 en_startup en_b_startup ptat_gate ctat_gate ptat_drive ctat_drive ptat_bias ctat_bias khot_startup
+xstart vdd_startup 0 en en_b ptat_gate ctat_gate ptat_drive ctat_drive ptat_bias ctat_bias khot_startup
 vptat_return ptat_return 0 0
 vctat_return ctat_return 0 0
 
@@ -43,7 +38,7 @@ xosc_load osc 0 0 vdd_logic vdd_logic osc_b sky130_fd_sc_hd__inv_1
 .control
 set num_threads=1
 save i(vptat_return) i(vctat_return) i(vstartup) i(vsupply)
-tran 50n 640u 0 200n
+tran 50n 580u 0 200n
 let ptat_loop = i(vptat_return)
 let ctat_loop = i(vctat_return)
 let istartup = -i(vstartup)
@@ -55,7 +50,6 @@ echo "ramp_start_s 0" > startup.events
 echo "ramp_end_s 100e-6" >> startup.events
 echo "enable_low_s 260e-6" >> startup.events
 echo "enable_high_s 360e-6" >> startup.events
-echo "startup_off_s 580e-6" >> startup.events
-echo "end_s 640e-6" >> startup.events
+echo "end_s 580e-6" >> startup.events
 .endc
 .end

@@ -22,6 +22,9 @@ xminvn_ptat ptat_run ptat_sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=
 * ptat hold, a copy of the ctat loop, about 1/110 of the ctat sensor current
 xmhold_ptat ptat_sense ptat_run ptat_hold vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmthreshold_ptat ptat_hold ctat_bias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* ungated floor of tens of picoamps: a dead loop's sense copy only leaks, and without the floor
+* that leakage can hold the sense node high with the chain released (a dc state found at sf)
+xmfloor_ptat ptat_sense ctat_bias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ctat chain, released by its own foot switch
 xmchainp_ctat ctat_chain ctat_chain chain_top vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -42,12 +45,7 @@ xminvn_ctat ctat_run ctat_sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=
 * ctat hold, a copy of the ptat loop, about 1/75 of the ptat loop current
 xmhold_ctat ctat_sense ctat_run ctat_hold vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmthreshold_ctat ctat_hold ptat_bias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* wire load estimate
-cw_chain_top chain_top vss 5f
-cw_ptat_chain ptat_chain vss 5f
-cw_ctat_chain ctat_chain vss 5f
-cw_ptat_sense ptat_sense vss 5f
-cw_ctat_sense ctat_sense vss 5f
+* ungated floor, 16 um long to keep it near 80 pa at ff_hot
+xmfloor_ctat ctat_sense ptat_bias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends khot_startup

@@ -129,3 +129,53 @@ yet, the case says so and stays on the pending list of the sign-off.
 The review left four choices to the design: the CTAT loop topology, the
 comparator's hysteresis scheme, the mid-swing held by the DC benches, and the
 loop nodes that the stability bench drives. The circuit descriptions give each.
+
+Review of the first cut
+-----------------------
+
+The first cut was read again after it converted at every corner, with the
+shortest simulation that shows each fault. The cases below were found there,
+and each has a run that covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 12
+     - A start-up whose PTAT injection never releases (hold device 8 um
+       wide instead of 0.42 um) passed the start-up rows at ss_cold with
+       the PTAT loop 23% above its operating point, because the settle
+       figure only asked that the loops stop moving and the released share
+       was judged at ff_hot alone.
+     - serious
+     - A loop counts as settled only once both loop currents hold still and
+       the start-up current, the only way the start-up reaches a loop, has
+       fallen under 1% of the PTAT loop. A start-up that never releases
+       reports the whole window, which exceeds the limit. The released
+       share is the worse of the ramp and the restart in every run.
+     - startup, startup_corners and restart; the project's rows
+       release_corners (every corner) and release_samples (30 samples at
+       ss_cold); the planted fault startup_hold_wide, which
+       release_corners must catch.
+   * - 13
+     - The convert bench compared the code with a second, separate core,
+       which mismatch alone moves by up to 2.6 LSB, so a real error of the
+       other sign could hide.
+     - serious
+     - The bench reads the converting core's own IPTAT and ICTAT through
+       zero-volt sources at khot_top's core output ports, each averaged
+       over the phase in which it charges the ramp. The reference core is
+       gone.
+     - function_typical and function_corners; the project's row
+       function_samples (5 fixed mismatch seeds at tt).
+   * - 14
+     - The power-down figure was trapezoidal ringing that the window's
+       average left over (1.76 nA at ff_hot where Gear gives 2.28 nA).
+     - minor
+     - Gear integration in every deck with switching edges.
+     - powerdown (startup bench, Gear).

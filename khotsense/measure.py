@@ -134,8 +134,8 @@ def overshoot(time, current, step, stop, share=0.1, least_change=1e-3):
     return max(0.0, excess)
 
 
-def settle_time(time, currents, targets, start, stop, band=0.02):
-    """Last time in [start, stop) at which any current lies outside band of its target, from start.
+def settle_time(time, currents, start, stop, band=0.02, share=0.05):
+    """Last time in [start, stop) at which any current lies outside band of its own final value, from start.
 
     A current still outside its band at stop never settled, and gives the whole window.
     """
@@ -143,10 +143,10 @@ def settle_time(time, currents, targets, start, stop, band=0.02):
     if index.size < 2:
         raise ValueError(f"no samples between {start:g} and {stop:g} s")
     latest = start
-    for name, current in currents.items():
-        target = targets[name]
-        limit = band * abs(target)
-        outside = np.abs(current[index] - target) > limit
+    for current in currents.values():
+        final = tail_mean(time, current, start, stop, share)
+        limit = band * abs(final)
+        outside = np.abs(current[index] - final) > limit
         if outside[-1]:
             return stop - start
         if not outside.any():
@@ -154,10 +154,28 @@ def settle_time(time, currents, targets, start, stop, band=0.02):
 
         # interpolate the crossing into the band
         last = index[np.flatnonzero(outside)[-1]]
-        edge = target + np.copysign(limit, current[last] - target)
+        edge = final + np.copysign(limit, current[last] - final)
         fraction = (edge - current[last]) / (current[last + 1] - current[last])
         latest = max(latest, time[last] + fraction * (time[last + 1] - time[last]))
     return latest - start
+
+
+def release_time(time, startup, level, start, stop):
+    """Last time in [start, stop) at which the start-up current exceeds level, from start.
+
+    A start-up current still above level at stop was never released, and gives the whole window.
+    """
+    index = np.flatnonzero((time >= start) & (time < stop))
+    if index.size < 2:
+        raise ValueError(f"no samples between {start:g} and {stop:g} s")
+    above = np.abs(startup[index]) > level
+    if above[-1]:
+        return stop - start
+    if not above.any():
+        return 0.0
+    last = index[np.flatnonzero(above)[-1]]
+    fraction = (level - abs(startup[last])) / (abs(startup[last + 1]) - abs(startup[last]))
+    return time[last] + fraction * (time[last + 1] - time[last]) - start
 
 
 def conversion_window(time, start, done, vdd):

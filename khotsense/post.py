@@ -9,6 +9,9 @@ from khotsense import measure
 
 CORE_COLUMNS = ["iptat", "ictat", "ptat_loop", "ctat_loop"]
 
+# start-up current, as a share of the PTAT loop, under which the loops count as released
+RELEASED = 0.01
+
 
 class InputError(Exception):
     pass
@@ -178,34 +181,32 @@ def startup(folder):
     time, data = read_table(path, ["ptat_loop", "ctat_loop", "istartup", "ianalog"])
     rising(path, time, strict=False)
     events_path = folder / "startup.events"
-    names = ["ramp_start_s", "ramp_end_s", "enable_low_s", "enable_high_s", "startup_off_s", "end_s"]
+    names = ["ramp_start_s", "ramp_end_s", "enable_low_s", "enable_high_s", "end_s"]
     events = read_events(events_path, names)
     in_order(events_path, events, names)
-    windows = ((events["ramp_start_s"], events["enable_low_s"]), (events["enable_high_s"], events["startup_off_s"]))
+    windows = ((events["ramp_start_s"], events["enable_low_s"]), (events["enable_high_s"], events["end_s"]))
     currents = {name: data[name] for name in ("ptat_loop", "ctat_loop")}
 
+    # a loop is at its operating point once it holds still and the start-up no longer feeds it
     with blame(path.name):
-        # operating point with the start-up disabled, in the same run
-        targets = {name: measure.final_current(time, current, events["startup_off_s"], events["end_s"], name, 1 / 3)
-                   for name, current in currents.items()}
-
-        settles, shares, errors = [], [], []
+        settles, shares = [], []
         for start, stop in windows:
-            settles.append(measure.settle_time(time, currents, targets, start, stop))
+            ptat = measure.final_current(time, currents["ptat_loop"], start, stop, "ptat_loop")
+            measure.final_current(time, currents["ctat_loop"], start, stop, "ctat_loop")
             released = measure.tail_mean(time, data["istartup"], start, stop, 0.05)
-            shares.append(abs(released) / targets["ptat_loop"] * 100)
-            for name, current in currents.items():
-                final = measure.tail_mean(time, current, start, stop, 0.05)
-                errors.append(abs(final / targets[name] - 1) * 100)
+            shares.append(abs(released) / ptat * 100)
+            settles.append(max(measure.settle_time(time, currents, start, stop),
+                               measure.release_time(time, data["istartup"], RELEASED * ptat, start, stop)))
         powerdown = measure.tail_mean(time, data["ianalog"], events["enable_low_s"], events["enable_high_s"], 0.2)
+        ptat_loop, ctat_loop = (measure.tail_mean(time, currents[name], *windows[0], 0.05)
+                                for name in ("ptat_loop", "ctat_loop"))
     return [
         ("settle_us", settles[0] * 1e6),
         ("restart_us", settles[1] * 1e6),
         ("release_share_pct", max(shares)),
-        ("operating_error_pct", max(errors)),
         ("powerdown_na", abs(powerdown) * 1e9),
-        ("ptat_loop_na", targets["ptat_loop"] * 1e9),
-        ("ctat_loop_na", targets["ctat_loop"] * 1e9),
+        ("ptat_loop_na", ptat_loop * 1e9),
+        ("ctat_loop_na", ctat_loop * 1e9),
     ]
 
 

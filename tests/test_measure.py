@@ -177,24 +177,25 @@ def test_settle_time_takes_the_later_loop(ptat_tau, ctat_tau, expected):
         "ptat_loop": settling(time, 10e-6, 100e-9, ptat_tau),
         "ctat_loop": settling(time, 10e-6, 80e-9, ctat_tau, above=True),
     }
-    targets = {"ptat_loop": 100e-9, "ctat_loop": 80e-9}
-    assert measure.settle_time(time, currents, targets, 10e-6, 500e-6) == pytest.approx(expected, rel=1e-4)
+    assert measure.settle_time(time, currents, 10e-6, 500e-6) == pytest.approx(expected, rel=1e-4)
 
 
-def test_settle_time_is_taken_against_the_target():
-    time = uneven_time(600e-6, (10e-6, 200e-6))
-    currents = {"ptat_loop": settling(time, 10e-6, 100e-9, 20e-6)}
-    near = measure.settle_time(time, currents, {"ptat_loop": 101e-9}, 10e-6, 500e-6)
-    assert near == pytest.approx(20e-6 * math.log(100 / 1.02), rel=1e-3)
+def test_settle_time_of_a_current_that_never_settles_is_the_whole_window():
+    time = uneven_time(600e-6)
+    currents = {"ptat_loop": 100e-9 * time / 500e-6}
+    assert measure.settle_time(time, currents, 10e-6, 500e-6) == pytest.approx(490e-6)
 
 
-@pytest.mark.parametrize("currents", [
-    {"ptat_loop": np.full(4001, 123e-9)},
-    {"ptat_loop": np.linspace(0, 100e-9, 4001)},
-])
-def test_settle_time_of_a_loop_off_its_target_is_the_whole_window(currents):
-    time = np.linspace(0, 600e-6, 4001)
-    assert measure.settle_time(time, currents, {"ptat_loop": 100e-9}, 10e-6, 500e-6) == pytest.approx(490e-6)
+def test_release_time_finds_the_last_crossing():
+    time = np.linspace(0, 600e-6, 6001)
+    startup = np.where(time < 100e-6, 50e-9, 0.5e-9) + np.where((time > 200e-6) & (time < 250e-6), 3e-9, 0.0)
+    assert measure.release_time(time, startup, 1e-9, 10e-6, 500e-6) == pytest.approx(240e-6, abs=0.2e-6)
+
+
+@pytest.mark.parametrize("level, expected", [(1e-9, 490e-6), (1e-6, 0.0)])
+def test_release_time_of_a_held_start_up(level, expected):
+    time = np.linspace(0, 600e-6, 6001)
+    assert measure.release_time(time, np.full(time.size, 23e-9), level, 10e-6, 500e-6) == pytest.approx(expected)
 
 
 def test_final_current_rejects_a_loop_that_never_started():

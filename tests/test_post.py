@@ -71,16 +71,16 @@ def rise(time, start, stop, final, tau):
 
 
 def startup(folder):
-    time = uneven_time(1.2e-3, (10e-6, 200e-6), (480e-6, 500e-6), (580e-6, 585e-6), (600e-6, 800e-6), (980e-6, 1e-3))
-    ptat = rise(time, 10e-6, 500e-6, 100e-9, 20e-6) + rise(time, 600e-6, 1.2e-3, 100e-9, 15e-6)
-    ctat = rise(time, 10e-6, 500e-6, 80e-9, 10e-6) + rise(time, 600e-6, 1.2e-3, 80e-9, 25e-6)
-    startup_current = np.where(time < 100e-6, 50e-9, 0.0) + np.where(time < 600e-6, 0.5e-9, 0.3e-9)
+    time = uneven_time(1e-3, (10e-6, 200e-6), (580e-6, 585e-6), (600e-6, 800e-6))
+    ptat = rise(time, 10e-6, 500e-6, 100e-9, 20e-6) + rise(time, 600e-6, 1.1e-3, 105e-9, 15e-6)
+    ctat = rise(time, 10e-6, 500e-6, 80e-9, 10e-6) + rise(time, 600e-6, 1.1e-3, 78e-9, 25e-6)
+    startup_current = 0.5e-9 + np.where(time < 60e-6, 50e-9, 0.0)
     powered_down = (time >= 500e-6) & (time <= 600e-6)
     analog = np.where(powered_down, 10e-9 - 8e-9 * (time - 500e-6) / 100e-6, 1e-6)
     write_table(folder / "startup.dat", ["time", "ptat_loop", "ctat_loop", "istartup", "ianalog"],
                 [time, ptat, ctat, startup_current, analog])
     write_events(folder / "startup.events", {"ramp_start_s": 10e-6, "ramp_end_s": 110e-6, "enable_low_s": 500e-6,
-                                             "enable_high_s": 600e-6, "startup_off_s": 1e-3, "end_s": 1.2e-3})
+                                             "enable_high_s": 600e-6, "end_s": 1e-3})
 
 
 def logic(time, vdd, edges):
@@ -149,30 +149,20 @@ def test_startup_figures(tmp_path):
     assert figures["settle_us"] == pytest.approx(20 * math.log(50), rel=1e-4)
     assert figures["restart_us"] == pytest.approx(25 * math.log(50), rel=1e-4)
     assert figures["release_share_pct"] == pytest.approx(0.5, rel=1e-6)
-    assert figures["operating_error_pct"] < 1e-4
     assert figures["powerdown_na"] == pytest.approx(2.8, rel=1e-6)
     assert figures["ptat_loop_na"] == pytest.approx(100, rel=1e-6)
     assert figures["ctat_loop_na"] == pytest.approx(80, rel=1e-6)
 
 
-def held_high(start, stop, share):
-    def change(time, value):
-        return value * (1 + share) if start <= time < stop else value
-    return change
-
-
-@pytest.mark.parametrize("window, settle, restart", [
-    ((10e-6, 500e-6), 490.0, 25 * math.log(50)),
-    ((600e-6, 1e-3), 20 * math.log(50), 400.0),
+@pytest.mark.parametrize("held, settle", [
+    (200e-6, 190.0),
+    (1e-3, 490.0),
 ])
-def test_startup_judges_loops_against_their_operating_point(window, settle, restart, tmp_path):
+def test_startup_waits_for_the_release(held, settle, tmp_path):
     startup(tmp_path)
-    rewrite("startup.dat", "ptat_loop", held_high(*window, 0.23))(tmp_path)
+    rewrite("startup.dat", "istartup", lambda time, value: 23e-9 if time < held else value)(tmp_path)
     figures = dict(post.figures("startup", tmp_path))
-    assert figures["settle_us"] == pytest.approx(settle, rel=1e-4)
-    assert figures["restart_us"] == pytest.approx(restart, rel=1e-4)
-    assert figures["operating_error_pct"] == pytest.approx(23, rel=1e-3)
-    assert figures["ptat_loop_na"] == pytest.approx(100, rel=1e-6)
+    assert figures["settle_us"] == pytest.approx(settle, abs=0.1)
 
 
 @pytest.mark.parametrize("first, second", [(2e-9, 0.7e-9), (0.7e-9, 2e-9)])
@@ -181,7 +171,8 @@ def test_startup_release_share_takes_the_worse_window(first, second, tmp_path):
     rewrite("startup.dat", "istartup",
             lambda time, value: value if time < 110e-6 else (first if time < 600e-6 else second))(tmp_path)
     figures = dict(post.figures("startup", tmp_path))
-    assert figures["release_share_pct"] == pytest.approx(max(first, second) / 100e-9 * 100, rel=1e-6)
+    share = (first / 100e-9, second / 105e-9)
+    assert figures["release_share_pct"] == pytest.approx(max(share) * 100, rel=1e-6)
 
 
 def test_convert_figures(tmp_path):
@@ -313,10 +304,9 @@ FAULTS = [
     ("startup", "startup.events", drop_event("startup.events", "enable_high_s"), "no event enable_high_s"),
     ("startup", "startup.dat", edit_line("startup.dat", 200, garble), "line 201 cannot be read"),
     ("startup", "startup.events", edit_line("startup.events", 3, lambda line: "enable_high_s 400e-6"), "not in time order"),
-    ("startup", "startup.dat", keep_lines("startup.dat", 15000), "does not cover"),
+    ("startup", "startup.dat", keep_lines("startup.dat", 13000), "does not cover"),
     ("startup", "startup.dat", rewrite("startup.dat", "ctat_loop", lambda time, value: value * 1e-3), "never started"),
-    ("startup", "startup.events", drop_event("startup.events", "startup_off_s"), "no event startup_off_s"),
-    ("startup", "startup.dat", rewrite("startup.dat", "ptat_loop", lambda time, value: value if time < 1e-3 else 0.1e-9), "never started"),
+    ("startup", "startup.dat", rewrite("startup.dat", "ptat_loop", lambda time, value: value if time < 500e-6 else 0.1e-9), "never started"),
     ("convert", "convert.dat", drop_file("convert.dat"), "missing"),
     ("convert", "convert.events", drop_file("convert.events"), "missing"),
     ("convert", "convert.dat", edit_line("convert.dat", 0, lambda line: line.replace("done", "ready")), "no column done"),
