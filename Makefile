@@ -67,7 +67,7 @@ CROSSINGS_JOBS ?= 3
 
 # signoff sim exits non-zero on a missed row as well as on a crash, so its status is left to the report,
 # which fails on any figure that a crash left out
-crossings: cosim
+crossings: build
 	@mkdir -p $(CROSSINGS)
 	rm -rf $(CROSSINGS)/runs $(CROSSINGS)/sim.log
 	$(PYTHON) scripts/crossings.py config --out $(CROSSINGS)/crossings.toml
@@ -80,6 +80,9 @@ crossings: cosim
 
 layout:
 	$(PYTHON) layout/khot_core.py --out build/layout/khot_core.gds
+	$(PYTHON) layout/khot_startup.py --out build/layout/khot_startup.gds
 
 layout-plot: layout
-	$(PYTHON) scripts/plot_layout.py --gds build/layout/khot_core.gds --out doc/plots/khot_core_layout.png
+	$(PYTHON) scripts/plot_layout.py --gds build/layout/khot_core.gds --cell khot_core --out doc/plots/khot_core_layout.png
+	$(PYTHON) scripts/plot_layout.py --gds build/layout/khot_startup.gds --cell khot_startup --size 5.5 4.3 \
+	  --out doc/plots/khot_startup_layout.png

@@ -1,258 +1,18 @@
 #!/usr/bin/env python3
 """Draws khot_core in SKY130 from the device list of circuits/khot_core.spice."""
 
-import argparse
 import math
-import re
 from collections import defaultdict
-from pathlib import Path
 
-import gdstk
-
-LAYERS = {
-    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
-    "li": (67, 20), "mcon": (67, 44), "m1": (68, 20), "via": (68, 44), "m2": (69, 20), "via2": (69, 44),
-    "m3": (70, 20), "via3": (70, 44), "m4": (71, 20), "capm": (89, 44), "nsdm": (93, 44), "psdm": (94, 20),
-    "lvtn": (125, 44), "npc": (95, 20), "rpm": (86, 20), "resistor": (66, 13),
-}
-PIN = (70, 16)
-LABEL = (70, 5)
-
-# transistor unit
-SD = 0.29        # diffusion beyond the gate, one licon
-HEAD = 0.485     # poly beyond diffusion on the gate contact side
-ENDCAP = 0.15
-GAP = 0.3        # diffusion to tap
-TAP = 0.41
-SPACE = 1.2      # diffusion to diffusion along a row
+from devices import GAP, SD, SPACE, TAP, Block, Sheet, build, lower_band, mos_block, snap, tap_strip, upper_band
 
 # resistor stripe
 HEAD_LENGTH = 2.08
 STRIPE_SPACE = 0.48
 RING_CLEAR = 1.2
 
-TRACK_PITCH = 0.8
-BUS_WIDTH = 0.48
 
-
-def snap(value):
-    return round(value / 0.005) * 0.005
-
-
-class Sheet:
-    def __init__(self, library, name):
-        self.cell = library.new_cell(name)
-
-    def box(self, layer, x0, y0, x1, y1):
-        x0, x1 = sorted((snap(x0), snap(x1)))
-        y0, y1 = sorted((snap(y0), snap(y1)))
-        number, datatype = LAYERS[layer]
-        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=datatype))
-
-    def cut(self, layer, x, y, size):
-        x, y = snap(x), snap(y)
-        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-    def cuts(self, layer, x0, x1, y, size, pitch, margin=0.0):
-        """a row of cuts along x, centred between x0 and x1"""
-        count = max(1, int((x1 - x0 - 2 * margin - size) / pitch + 1e-9) + 1)
-        start = snap((x0 + x1) / 2 - (count - 1) * pitch / 2)
-        for index in range(count):
-            self.cut(layer, start + index * pitch, y, size)
-
-    def column(self, layer, x, y0, y1, size, pitch, margin=0.0):
-        count = max(1, int((y1 - y0 - 2 * margin - size) / pitch + 1e-9) + 1)
-        start = snap((y0 + y1) / 2 - (count - 1) * pitch / 2)
-        for index in range(count):
-            self.cut(layer, x, start + index * pitch, size)
-
-    def via1(self, x, y):
-        self.cut("via", x, y, 0.15)
-        self.box("m2", x - 0.15, y - 0.16, x + 0.15, y + 0.16)
-
-    def via2(self, x, y):
-        self.cut("via2", x, y, 0.2)
-
-
-# schematic
-
-class Device:
-    def __init__(self, name, nets, model, w, l):
-        self.name, self.nets, self.model, self.w, self.l = name, nets, model, w, l
-        self.group = re.sub(r"\d+$", "", name)
-
-
-def read_schematic(path):
-    text = re.sub(r"\n\+", " ", Path(path).read_text())
-    ports, devices = [], []
-    for line in text.splitlines():
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0].lower() == ".subckt":
-            ports = words[2:]
-        elif words[0][0].lower() == "x":
-            at = next(index for index, word in enumerate(words) if word.startswith("sky130_fd_pr__"))
-            values = dict(word.split("=") for word in words[at + 1:] if "=" in word)
-            devices.append(Device(words[0], words[1:at], words[at].removeprefix("sky130_fd_pr__"),
-                                  float(values["w"]), float(values["l"])))
-        elif not words[0].startswith("."):
-            raise SystemExit(f"{path}: {words[0]} is not a kit device; ideal elements have no layout")
-    return ports, devices
-
-
-# transistors
-
-def transistor(sheet, x, y, w, l, kind, reach=0.32):
-    """one unit: diffusion [x, x+w] wide, gate [y, y+l] long, gate contact reach beyond the diffusion on the right"""
-    sheet.box("diff", x, y - SD, x + w, y + l + SD)
-    sheet.box("psdm" if kind == "p" else "nsdm", x - 0.125, y - SD - 0.125, x + w + 0.125, y + l + SD + 0.125)
-    sheet.box("poly", x - ENDCAP, y, x + w + reach + 0.165, y + l)
-
-    # gate contact
-    middle, contact = y + l / 2, x + w + reach
-    count = 1 if l < 0.85 else 2
-    low, high = middle - (count - 1) * 0.17 - 0.085, middle + (count - 1) * 0.17 + 0.085
-    sheet.column("licon", contact, low, high, 0.17, 0.34)
-    sheet.box("li", contact - 0.085, low - 0.1, contact + 0.085, high + 0.1)
-    sheet.box("npc", contact - 0.185, low - 0.1, contact + 0.185, high + 0.1)
-    sheet.cut("mcon", contact, middle, 0.17)
-    sheet.box("m1", contact - 0.16, middle - 0.16, contact + 0.16, middle + 0.16)
-
-    # source below, drain above
-    strips = []
-    for centre in (y - 0.145, y + l + 0.145):
-        sheet.cuts("licon", x, x + w, centre, 0.17, 0.34, margin=0.1)
-        left, right = min(x + 0.02, x + w / 2 - 0.25), max(x + w - 0.02, x + w / 2 + 0.25)
-        sheet.box("li", left, centre - 0.085, right, centre + 0.085)
-        sheet.cuts("mcon", left, right, centre, 0.17, 0.36, margin=0.06)
-        sheet.box("m1", min(left, x), centre - 0.16, max(right, x + w), centre + 0.16)
-        strips.append(centre)
-    return strips[0], middle, strips[1]
-
-
-def tap_strip(sheet, x0, x1, y0, kind, vertical=False, inset=0.0):
-    """a contacted tap TAP wide, along x from (x0, y0), or along y at x = y0; cuts stay inset from the ends"""
-    implant = "nsdm" if kind == "n" else "psdm"
-
-    def box(layer, a0, b0, a1, b1):
-        sheet.box(layer, *((b0, a0, b1, a1) if vertical else (a0, b0, a1, b1)))
-
-    def cuts(layer, size, pitch):
-        count = max(1, int((x1 - x0 - 2 * inset - 0.2 - size) / pitch + 1e-9) + 1)
-        start = snap((x0 + x1) / 2 - (count - 1) * pitch / 2)
-        for index in range(count):
-            at, across = snap(start + index * pitch), snap(y0 + TAP / 2)
-            box(layer, at - size / 2, across - size / 2, at + size / 2, across + size / 2)
-
-    box("tap", x0, y0, x1, y0 + TAP)
-    box(implant, x0 - 0.125, y0 - 0.125, x1 + 0.125, y0 + TAP + 0.125)
-    box("li", x0 + 0.02, y0 + 0.12, x1 - 0.02, y0 + TAP - 0.12)
-    box("m1", x0, y0 + TAP / 2 - 0.16, x1, y0 + TAP / 2 + 0.16)
-    cuts("licon", 0.17, 0.34)
-    cuts("mcon", 0.17, 0.36)
-
-
-class Block:
-    def __init__(self, sheet, width, height, pins):
-        self.sheet, self.width, self.height, self.pins = sheet, width, height, pins
-
-
-def mos_block(library, name, rows, rail, up, tracks=True):
-    """rows of units (Device, or None for a dummy) in a tap ring on the rail net.
-    With tracks, every column carries one met2 track per net; otherwise each terminal
-    gets its own met2 line. Either way the lines leave the block at the top (up) or bottom."""
-    sheet = Sheet(library, name)
-    first = next(unit for row in rows for unit in row if unit)
-    l, kind, lvt = first.l, first.model[0], first.model.endswith("lvt")
-    row_pitch = l + 2 * SD + 2 * GAP + TAP
-    reach = 0.32 if tracks else 0.55
-    left = GAP + TAP if tracks else 1.8 + TAP
-    widths = [max((row[c].w for row in rows if row[c]), default=first.w) for c in range(len(rows[0]))]
-    lefts, x = [], left
-    for width in widths:
-        lefts.append(x)
-        x += width + (SPACE if tracks else 2.2)
-    right = lefts[-1] + widths[-1] + (HEAD + GAP if tracks else 1.4)
-    width, height = right + TAP, len(rows) * row_pitch + TAP
-    edge = height if up else 0.0
-
-    slots = []
-    for row in rows:
-        for unit in row:
-            for net in (unit.nets[:3] if unit else ()):
-                if net != rail and net not in slots:
-                    slots.append(net)
-
-    extent = defaultdict(list)
-    pins = []
-    for r, row in enumerate(rows):
-        y = TAP + GAP + SD + r * row_pitch
-        below = y - SD - GAP - TAP / 2           # rail centre under this row
-        above = below + row_pitch
-        if lvt:
-            sheet.box("lvtn", left - 0.18, y - 0.18, lefts[-1] + widths[-1] + 0.18, y + l + 0.18)
-        for c, unit in enumerate(row):
-            x, w = lefts[c], (unit.w if unit else widths[c])
-            source, middle, drain = transistor(sheet, x, y, w, l, kind, reach)
-            contact = x + w + reach
-            drain_net, gate_net, source_net = unit.nets[:3] if unit else (rail, rail, rail)
-            pitch = w / max(1, len(slots))
-
-            def slot(net):
-                return x + pitch * (slots.index(net) + 0.5)
-
-            for net, centre, rail_y in ((source_net, source, below), (drain_net, drain, above)):
-                if net == rail:
-                    sheet.box("m1", x, min(centre, rail_y), x + w, max(centre, rail_y))
-                elif tracks:
-                    sheet.via1(slot(net), centre)
-                    extent[c, net].append(centre)
-                else:
-                    at = x - 0.55 if centre == source else x + w / 2
-                    if centre == source:
-                        sheet.box("m1", at - 0.16, centre - 0.16, x, centre + 0.16)
-                    sheet.via1(at, centre)
-                    sheet.box("m2", at - 0.15, centre, at + 0.15, edge)
-                    pins.append((net, at, 0.3))
-            if gate_net == rail:
-                sheet.box("m1", contact - 0.16, below, contact + 0.16, middle)
-            elif tracks:
-                sheet.box("m1", slot(gate_net) - 0.16, middle - 0.16, contact + 0.16, middle + 0.16)
-                sheet.via1(slot(gate_net), middle)
-                extent[c, gate_net].append(middle)
-            else:
-                sheet.box("m1", contact - 0.16, middle - 0.16, contact + 0.31, middle + 0.16)
-                sheet.via1(contact + 0.15, middle)
-                sheet.box("m2", contact, middle, contact + 0.3, edge)
-                pins.append((gate_net, contact + 0.15, 0.3))
-
-    # column tracks
-    for (c, net), places in sorted(extent.items(), key=lambda item: (item[0][0], slots.index(item[0][1]))):
-        x = lefts[c] + widths[c] / max(1, len(slots)) * (slots.index(net) + 0.5)
-        start = min(places) if up else max(places)
-        track = min(0.5, widths[c] / len(slots) - 0.2)
-        if track < 0.3:
-            raise SystemExit(f"{name}: {len(slots)} tracks do not fit over a {widths[c]} um unit")
-        sheet.box("m2", x - track / 2, start, x + track / 2, edge)
-        pins.append((net, x, track))
-
-    # ring, with the row rails
-    for r in range(len(rows) + 1):
-        tap_strip(sheet, 0, width, r * row_pitch, "p" if kind == "n" else "n", inset=TAP + 0.2)
-    tap_strip(sheet, 0, height, 0, "p" if kind == "n" else "n", vertical=True)
-    tap_strip(sheet, 0, height, right, "p" if kind == "n" else "n", vertical=True)
-    if kind == "p":
-        sheet.box("nwell", -0.18, -0.18, width + 0.18, height + 0.18)
-
-    # ring net leaves between the first two columns
-    x = lefts[0] + widths[0] + 0.6 if tracks else TAP + 0.35
-    rail_y = height - TAP / 2 if up else TAP / 2
-    sheet.via1(x, rail_y)
-    sheet.box("m2", x - 0.15, rail_y, x + 0.15, edge)
-    pins.append((rail, x, 0.3))
-    return Block(sheet, width, height, pins)
-
+# arrays
 
 def centroid(groups, rows):
     """point-symmetric placement of unit groups on a grid: every group's centroid is the centre"""
@@ -408,68 +168,12 @@ def capacitor(sheet, x, y, width, length, ground_y):
     sheet.via1(x + 0.4, ground_y)
 
 
-# channel
-
-def channel(sheet, pins, bottom, ports):
-    """met3 buses between the lower band (pins from below) and the upper band; returns its height"""
-    spans = {}
-    for net, x, width, side, layer in pins:
-        low, high = spans.get(net, (x, x))
-        spans[net] = (min(low, x), max(high, x))
-    for net in ports:
-        if net in spans and spans[net][1] - spans[net][0] < 2.0:
-            spans[net] = (spans[net][0] - 1.0, spans[net][0] + 1.0)
-
-    tracks, remaining = [], sorted(spans, key=lambda net: (spans[net][0], net))
-    while remaining:
-        track, end = [], -math.inf
-        for net in remaining:
-            if spans[net][0] > end + 1.0:
-                track.append(net)
-                end = spans[net][1]
-        tracks.append(track)
-        remaining = [net for net in remaining if net not in track]
-
-    # pins from below climb in met4, so they never meet the met2 coming down
-    height = len(tracks) * TRACK_PITCH + 3.0
-    level = {net: bottom + height - 1.0 - (index + 0.5) * TRACK_PITCH for index, track in enumerate(tracks) for net in track}
-    for net, (low, high) in spans.items():
-        y = level[net]
-        sheet.box("m3", low - 0.3, y - BUS_WIDTH / 2, high + 0.3, y + BUS_WIDTH / 2)
-        if net in ports:
-            sheet.cell.add(gdstk.rectangle((snap(low - 0.3), snap(y - BUS_WIDTH / 2)), (snap(low + 0.7), snap(y + BUS_WIDTH / 2)),
-                                           layer=PIN[0], datatype=PIN[1]))
-            sheet.cell.add(gdstk.Label(net, (snap(low + 0.2), snap(y)), layer=LABEL[0], texttype=LABEL[1]))
-    for net, x, width, side, layer in pins:
-        y = level[net]
-        if side == "above":
-            sheet.box("m2", x - width / 2, y - 0.185, x + width / 2, bottom + height)
-            sheet.via2(x, y)
-            continue
-        start = bottom
-        if layer == "m2":
-            start = bottom + 0.6
-            sheet.box("m2", x - width / 2, bottom, x + width / 2, start + 0.185)
-            sheet.via2(x, start)
-            sheet.box("m3", x - 0.2, start - 0.31, x + 0.2, start + 0.31)
-            sheet.cut("via3", x, start, 0.2)
-            start -= 0.2
-        sheet.box("m4", x - max(width, 0.4) / 2, start, x + max(width, 0.4) / 2, y + 0.2)
-        sheet.cut("via3", x, y, 0.2)
-    if unlabelled := [net for net in ports if net not in spans]:
-        raise SystemExit(f"ports with no bus: {', '.join(unlabelled)}")
-    return height
-
-
 # top level
 
-def draw(schematic):
-    ports, devices = read_schematic(schematic)
+def draw(library, top, ports, devices):
     groups = defaultdict(list)
     for device in devices:
         groups[device.group].append(device)
-    library = gdstk.Library(unit=1e-6, precision=1e-9)
-    top = Sheet(library, "khot_core")
     placed = set()
 
     def take(*names):
@@ -510,15 +214,7 @@ def draw(schematic):
     if missing := sorted(d.name for d in devices if d.name not in placed):
         raise SystemExit(f"no place for {', '.join(missing)}")
 
-    # lower band, tops aligned at y = 0
-    pins = []
-    lower = [beta, follow_p, follow_c, sensor, switch_n, switch_p]
-    x, origins = 0.0, {}
-    for block in lower:
-        origins[block.sheet.cell.name] = (x, -block.height)
-        top.cell.add(gdstk.Reference(block.sheet.cell, (snap(x), snap(-block.height))))
-        pins += [(net, snap(x + px), width, "below", "m2") for net, px, width in block.pins]
-        x += block.width + 2.0
+    pins, origins = lower_band(top, [beta, follow_p, follow_c, sensor, switch_n, switch_p])
 
     # capacitors under the follower and sensor blocks, top plates up to the channel in met4
     for net, anchor in (("ptat_drive", follow_p), ("ctat_drive", sensor)):
@@ -532,37 +228,8 @@ def draw(schematic):
         top.box("m4", line - 0.5, cy + cap.l - 0.2, line + 0.5, 0.0)
         pins.append((cap.nets[0], line, 1.0, "below", "m4"))
 
-    # upper band, bottoms aligned at the channel top
-    upper = [mirror_block, resistor]
-    upper_pins = []
-    x = 0.0
-    for block in upper:
-        upper_pins.append((x, block))
-        x += block.width + 2.0
-    for x, block in upper_pins:
-        pins += [(net, snap(x + px), width, "above", "m2") for net, px, width in block.pins]
-    height = channel(top, pins, 0.0, ports)
-    for x, block in upper_pins:
-        top.cell.add(gdstk.Reference(block.sheet.cell, (snap(x), snap(height))))
-
-    top.cell.flatten()
-    for cell in list(library.cells):
-        if cell is not top.cell:
-            library.remove(cell)
-    return library
-
-
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--schematic", default="circuits/khot_core.spice")
-    parser.add_argument("--out", default="build/layout/khot_core.gds")
-    arguments = parser.parse_args()
-    library = draw(arguments.schematic)
-    Path(arguments.out).parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(arguments.out)
-    (x0, y0), (x1, y1) = library.cells[0].bounding_box()
-    print(f"{arguments.out}: khot_core {x1 - x0:.1f} x {y1 - y0:.1f} um")
+    upper_band(top, [mirror_block, resistor], pins, ports)
 
 
 if __name__ == "__main__":
-    main()
+    build(draw, "khot_core", __doc__)

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Generates doc/plots/khot_core_layout.png from the drawn GDS of khot_core."""
+"""Plots a drawn khotsense cell from its GDS (doc/plots/khot_core_layout.png, doc/plots/khot_startup_layout.png)."""
 
 import argparse
 from pathlib import Path
@@ -30,17 +30,19 @@ STYLE = [
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--gds", default="build/layout/khot_core.gds")
-    parser.add_argument("--cell", default="khot_core")
+    parser.add_argument("--cell", help="default: the name of the GDS file")
     parser.add_argument("--out", default="doc/plots/khot_core_layout.png")
+    parser.add_argument("--size", type=float, nargs=2, default=(7.5, 6.4), metavar=("WIDTH", "HEIGHT"), help="inches")
     arguments = parser.parse_args()
 
+    name = arguments.cell or Path(arguments.gds).stem
     library = gdstk.read_gds(arguments.gds)
-    cell = next(cell for cell in library.cells if cell.name == arguments.cell)
+    cell = next(cell for cell in library.cells if cell.name == name)
     shapes = {}
     for polygon in cell.get_polygons():
         shapes.setdefault((polygon.layer, polygon.datatype), []).append(polygon.points)
 
-    figure, axes = plt.subplots(figsize=(7.5, 6.4), dpi=110)
+    figure, axes = plt.subplots(figsize=arguments.size, dpi=110)
     for layer, colour, alpha in STYLE:
         if layer in shapes:
             axes.add_collection(PolyCollection(shapes[layer], facecolors=colour, edgecolors="none", alpha=alpha))
@@ -52,7 +54,7 @@ def main():
     axes.set_aspect("equal")
     axes.set_xlabel("x (um)")
     axes.set_ylabel("y (um)")
-    axes.set_title(f"{arguments.cell}, {x1 - x0:.0f} x {y1 - y0:.0f} um")
+    axes.set_title(f"{name}, {x1 - x0:.0f} x {y1 - y0:.0f} um")
     figure.tight_layout()
     Path(arguments.out).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(arguments.out)
