@@ -13,7 +13,7 @@ xmpass_ptat ptat_inject ptat_sense chain_top vdd sky130_fd_pr__pfet_01v8 w=0.42 
 xminject_ptat ptat_drive ptat_chain ptat_inject vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * ptat sense, a quarter of a mirror unit
-xmsense_ptat ptat_sense ptat_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmsense_ptat ptat_sense ptat_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmreset_ptat ptat_sense en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmcap_ptat vss ptat_sense vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xminvp_ptat ptat_run ptat_sense vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -36,7 +36,7 @@ xmpass_ctat ctat_inject ctat_sense chain_top vdd sky130_fd_pr__pfet_01v8 w=0.42 
 xminject_ctat ctat_drive ctat_chain ctat_inject vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * ctat sense, a quarter of a mirror unit
-xmsense_ctat ctat_sense ctat_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmsense_ctat ctat_sense ctat_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmreset_ctat ctat_sense en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmcap_ctat vss ctat_sense vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xminvp_ctat ctat_run ctat_sense vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -10,11 +10,13 @@ xrc ramp cmp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 
 xrh ramp rst vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrr ramp run_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* steering, minimum width to keep the sel edge charge small
-xsc ictat sel_b ramp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xdc ictat sel dump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsp iptat sel ramp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xdp iptat sel_b dump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* steering
+* 4 um: a narrow switch at 1.1 v and 0 degc takes the headroom the core's output switch needs
+* near the threshold, and the larger sel edge charge lands while run still holds the ramp
+xsc ictat sel_b ramp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdc ictat sel dump vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsp iptat sel ramp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdp iptat sel_b dump vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * threshold, r_th = 10 x 299 kohm = 2.99 mohm at tt, vh = ith x r_th
 * one more unit between ith and the vth tap keeps the two ports apart
@@ -38,25 +40,25 @@ xrd3 d3 d4 vss sky130_fd_pr__res_high_po w=0.35 l=300
 xrd4 d4 vss vss sky130_fd_pr__res_high_po w=0.35 l=300
 
 * reset one-shot
-* cmp empties q and holds it, then 300 kohm refills it, so the ramp stays at 0 for a fixed time
+* cmp empties q and holds it, then 200 kohm refills it, so the ramp stays at 0 for about 3 ns
 * after the comparator has fallen and every period restarts from the same settled state
 xqa q cmp vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.52 ps=2.52
-xrq vdd q vss sky130_fd_pr__res_high_po w=0.35 l=300
-xcq q vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xrq vdd q vss sky130_fd_pr__res_high_po w=0.35 l=200
+xcq q vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
-* reset driver, 0.5 um first stage: quick enough for a 10 ns cmp pulse at ss_cold,
-* long enough to keep the crossover current on the slow q edge small
-xq1p r1 q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.52 ps=2.52
-xq1n r1 q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* reset driver
+xq1p r1 q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.52 ps=2.52
+xq1n r1 q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xq2p r2 r1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.52 ps=2.52
 xq2n r2 r1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xq3p rst r2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.52 ps=2.52
 xq3n rst r2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * pulse stretcher
-* an rc pull-up on the nand node holds osc for 140 to 180 ns, so the reset pulse itself stays short
-* 0.84 um: empties the 100 ff within the cmp pulse
-xsa x cmp sa vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.52 ps=2.52
+* an rc pull-up on the nand node holds osc for 180 to 220 ns, so the reset pulse itself stays short
+* rst drives it because the cmp pulse is only 6 to 9 ns long
+* 0.84 um empties the 100 ff within the rst pulse
+xsa x rst sa vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.52 ps=2.52
 xsb sa en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.52 ps=2.52
 xrs0 vdd s1 vss sky130_fd_pr__res_high_po w=0.35 l=300
 xrs1 s1 s2 vss sky130_fd_pr__res_high_po w=0.35 l=300
@@ -69,11 +71,15 @@ xrs7 s7 x vss sky130_fd_pr__res_high_po w=0.35 l=300
 xcs x vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * output buffer, pmos 0.25 um long against ff_hot leakage
-* 2 um long first stage: the slow rc edge would otherwise draw crossover current
-xb1p y x vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* 2 um long nmos in the first stage: the slow rc edge would otherwise draw crossover current
+* 0.84/0.5 pmos: a 2 um one took 90 ns to raise y at ss_cold
+xb1p y x vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.52 ps=2.52
 xb1n y x vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xb2p z y vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.52 ps=2.52
+* nor with rst, so osc rises with the reset and the rc only sets its end
+xb2p zp rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.52 ps=2.52
+xb2q z y zp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.52 ps=2.52
 xb2n z y vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xb2r z rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * drives one kit inverter
 xb3p osc z vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.49 as=0.49 pd=4.26 ps=4.26
 xb3n osc z vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.52 ps=2.52

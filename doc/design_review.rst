@@ -95,8 +95,9 @@ yet, the case says so and stays on the pending list of the sign-off.
        and do not cancel. The code moves by N(td/Tctat)(1 - ratio), about
        0.8 LSB at W = 32 for 100 ns at ff_hot.
      - minor
-     - The dead time is held under 1% of the CTAT period at ff_hot, and the
-       model will take it from the comparator bench at each corner.
+     - The dead time is held under 1% of the CTAT period at every corner,
+       and the model will take the delay of each phase and the part common
+       to both (dead_fit_ns) from the oscillator block bench at each corner.
      - function_corners (convert). The model's delay term and the agreement
        row come with the model.
    * - 9
@@ -179,3 +180,31 @@ and each has a run that covers it now.
      - minor
      - Gear integration in every deck with switching edges.
      - powerdown (startup bench, Gear).
+   * - 15
+     - The dead time was about 190 ns at ss_cold, 4% of the CTAT period
+       against the 1% planned, and 14 ns longer in the PTAT phase, which
+       moved the ratio by +1.22% (about 2.7 LSB at W = 256). Most of it
+       was the ramp losing its current near the threshold, because the
+       0.42 um steering switches left the core's output no headroom at
+       1.1 V and 0 degC, and the rest was a second comparator stage that
+       slewed on 75 nA.
+     - serious for the model window
+     - 4 um steering switches, twice the comparator bias in both stages, a
+       larger feed-forward capacitor and a 3 ns reset hold. The dead time
+       is now 33/38, 26/21 and 36/14 ns (CTAT/PTAT) at ss_cold, tt and
+       ff_hot, under 1% of the CTAT period, and the part common to both
+       phases is within 10 ns. The comparator costs about 0.28 uW more at
+       tt. The 20 ns phase difference at ff_hot is a slope-dependent lag
+       that acts as a threshold offset and mostly cancels.
+     - The oscillator block benches print delay_ctat_ns, delay_ptat_ns,
+       dead_ctat_ns, dead_ptat_ns and dead_fit_ns at each corner;
+       function_typical, function_corners and function_samples.
+   * - 16
+     - At sf, 1.2 V, 27 degC the CTAT loop had a second DC state, dead with
+       its start-up released, because a dead loop's sense copy leaks enough
+       to hold its sense node high and the hold is gated off once released.
+       The core_temp sweep landed there at some temperatures.
+     - serious
+     - An ungated floor device of tens of picoamps on each sense node.
+     - core_temp at every corner and at the ten crossings of the ranges
+       (the crossings record).

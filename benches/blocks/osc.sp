@@ -3,11 +3,11 @@ oscillator block bench
 .include circuits.spice
 .include stdcells.spice
 
-* core stand-in currents, picked by the corner supply (1.1 ss_cold, 1.2 tt, 1.5 ff_hot)
-.param cur_ctat = {vdd < 1.15 ? 130n : 100n}
-.param cur_ptat = {vdd < 1.15 ? 117n : (vdd > 1.4 ? 200n : 115n)}
-.param cur_th = {cur_ctat}
-.param cur_bias = {vdd < 1.15 ? 68n : (vdd > 1.4 ? 86n : 75n)}
+* core currents at each corner supply (1.1 ss_cold, 1.2 tt, 1.5 ff_hot), from the core at dc
+.param cur_ctat = {vdd < 1.15 ? 131n : (vdd > 1.4 ? 48n : 87n)}
+.param cur_ptat = {vdd < 1.15 ? 116n : (vdd > 1.4 ? 99n : 103n)}
+.param cur_th = {vdd < 1.15 ? 143n : (vdd > 1.4 ? 58n : 100n)}
+.param cur_bias = {vdd < 1.15 ? 77n : (vdd > 1.4 ? 66n : 69n)}
 .csparam cur_ctat = {cur_ctat}
 .csparam cur_ptat = {cur_ptat}
 
@@ -15,7 +15,7 @@ vdd vdd 0 {vdd}
 vlog vlog 0 {vdd}
 vsrc vsrc 0 {vdd}
 
-* ideal sources without the compliance limit of the core's pmos mirrors
+* ideal sources, without the compliance limit of the core's mirrors
 ictat vsrc ictat pwl(0 {cur_ctat} 84u {cur_ctat} 84.01u 0)
 iptat vsrc iptat pwl(0 {cur_ptat} 84u {cur_ptat} 84.01u 0)
 ith vsrc ith pwl(0 {cur_th} 84u {cur_th} 84.01u 0)
@@ -40,13 +40,15 @@ xcomp vdd 0 en en_b ramp vth ibias cmp khot_comp
 xtim vdd 0 en en_b iptat ictat ith sel sel_b run run_b cmp ramp vth osc khot_timing
 xload osc 0 0 vlog vlog oscb sky130_fd_sc_hd__inv_1
 
+.options method=gear
+
 .control
 set num_threads=1
-save v(osc) v(cmp) v(ramp) v(vth) i(vdd)
-tran 1n 90u
+save v(osc) v(cmp) v(ramp) v(vth) v(xtim.rst) i(vdd)
+tran 1n 90u 0 10n
+let half = 0.5*@vdd[dc]
 
 * periods, osc rising to osc rising, the first of each phase skipped
-let half = 0.5*@vdd[dc]
 meas tran tc1 when v(osc)=half rise=2 td=2u
 meas tran tc4 when v(osc)=half rise=5 td=2u
 meas tran tp1 when v(osc)=half rise=2 td=54u
@@ -56,41 +58,55 @@ let t_ptat = (tp4 - tp1)/3
 let ratio = t_ctat/t_ptat
 let ratio_ideal = cur_ptat/cur_ctat
 let ratio_error_pct = 100*(ratio/ratio_ideal - 1)
-* dead time from both periods, assuming it is the same in each
+* fixed dead time common to both phases, from the periods
 let dead_fit_ns = 1e9*(t_ctat*cur_ctat - t_ptat*cur_ptat)/(cur_ctat - cur_ptat)
 
-* pulse and dead time in the third ctat period
-meas tran ton when v(osc)=half rise=3 td=2u
-meas tran toff when v(osc)=half fall=3 td=2u
-let osc_width_ns = 1e9*(toff - ton)
-meas tran tcross when v(ramp)=v(vth) rise=3 td=2u
-meas tran tcmpfall when v(cmp)=half fall=3 td=2u
-meas tran tcmprise when v(cmp)=half rise=3 td=2u
-let dead_direct_ns = 1e9*(tcmpfall - tcross)
-let cmp_width_ns = 1e9*(tcmpfall - tcmprise)
-let tstart = tcmpfall + 5n
-meas tran ramp_start find v(ramp) at=$&tstart
-let ramp_start_mv = 1e3*ramp_start
-meas tran vh find v(vth) at=tcross
+* comparator delay and dead time in the third period of each phase
+* the dead time runs from the ramp crossing vth to the fall of rst, which releases the ramp
+meas tran xc when v(ramp)=v(vth) rise=3 td=2u
+meas tran cc when v(cmp)=half rise=1 td=$&xc
+meas tran rc when v(xtim.rst)=half fall=1 td=$&xc
+meas tran xp when v(ramp)=v(vth) rise=3 td=54u
+meas tran cp when v(cmp)=half rise=1 td=$&xp
+meas tran rp when v(xtim.rst)=half fall=1 td=$&xp
+let delay_ctat_ns = 1e9*(cc - xc)
+let delay_ptat_ns = 1e9*(cp - xp)
+let dead_ctat_ns = 1e9*(rc - xc)
+let dead_ptat_ns = 1e9*(rp - xp)
+let dead_share_pct = 100*(rc - xc)/t_ctat
 
-* the same in the third ptat period
-meas tran tonp when v(osc)=half rise=3 td=54u
-meas tran toffp when v(osc)=half fall=3 td=54u
-let osc_width_ptat_ns = 1e9*(toffp - tonp)
-meas tran tcrossp when v(ramp)=v(vth) rise=3 td=54u
-meas tran tcmpfallp when v(cmp)=half fall=3 td=54u
-let dead_direct_ptat_ns = 1e9*(tcmpfallp - tcrossp)
+* osc and cmp pulses in the same periods
+meas tran oc_on when v(osc)=half rise=1 td=$&xc
+meas tran oc_off when v(osc)=half fall=1 td=$&xc
+meas tran op_on when v(osc)=half rise=1 td=$&xp
+meas tran op_off when v(osc)=half fall=1 td=$&xp
+meas tran cc_off when v(cmp)=half fall=1 td=$&xc
+let osc_width_ns = 1e9*(oc_off - oc_on)
+let osc_width_ptat_ns = 1e9*(op_off - op_on)
+let cmp_width_ns = 1e9*(cc_off - cc)
 
+* ramp 5 ns after release, and the threshold at the crossing
+let tkc = rc + 5n
+let tkp = rp + 5n
+meas tran kick_c find v(ramp) at=$&tkc
+meas tran kick_p find v(ramp) at=$&tkp
+let release_ctat_mv = 1e3*kick_c
+let release_ptat_mv = 1e3*kick_p
+meas tran vh find v(vth) at=$&xc
+
+* supply, the ideal core stand-ins excluded
 meas tran idd avg i(vdd) from=$&tc1 to=$&tc4
-let supply_na = -1e9*idd
 meas tran iddp avg i(vdd) from=$&tp1 to=$&tp4
 meas tran iddpd avg i(vdd) from=88u to=90u
+let supply_na = -1e9*idd
+let supply_ptat_na = -1e9*iddp
 let powerdown_na = -1e9*iddpd
 
 let t_ctat_us = 1e6*t_ctat
 let t_ptat_us = 1e6*t_ptat
-let supply_ptat_na = -1e9*iddp
 print t_ctat_us t_ptat_us ratio ratio_ideal ratio_error_pct dead_fit_ns
-print osc_width_ns osc_width_ptat_ns cmp_width_ns dead_direct_ns dead_direct_ptat_ns ramp_start_mv vh supply_na supply_ptat_na powerdown_na
+print delay_ctat_ns delay_ptat_ns dead_ctat_ns dead_ptat_ns dead_share_pct
+print osc_width_ns osc_width_ptat_ns cmp_width_ns release_ctat_mv release_ptat_mv vh
+print supply_na supply_ptat_na powerdown_na
 .endc
 .end

@@ -57,11 +57,14 @@ meas tran ic avg i(eref_ictat) from=150u to=450u
 let ratio_ref = ip/ic
 let ratio_error_pct = 100*(ratio_osc/ratio_ref - 1)
 
-* ramp slopes between 0.1 and 0.2 v
-meas tran sc_a when xtop.ramp=0.1 rise=5 td=150u
-meas tran sc_b when xtop.ramp=0.2 rise=5 td=150u
-meas tran sp_a when xtop.ramp=0.1 rise=5 td=310u
-meas tran sp_b when xtop.ramp=0.2 rise=5 td=310u
+* ramp slopes between 0.4 and 0.8 of the threshold in one period, clear of the recovery after reset
+meas tran vth_level find xtop.vth at=$&tc1
+let slope_lo = 0.4*vth_level
+let slope_hi = 0.8*vth_level
+meas tran sc_a when xtop.ramp=$&slope_lo rise=1 td=$&tc1
+meas tran sc_b when xtop.ramp=$&slope_hi rise=1 td=$&sc_a
+meas tran sp_a when xtop.ramp=$&slope_lo rise=1 td=$&tp1
+meas tran sp_b when xtop.ramp=$&slope_hi rise=1 td=$&sp_a
 let slope_ratio = (sc_b - sc_a)/(sp_b - sp_a)
 
 * dead time, threshold crossing to the end of the reset, in the fifth period of each phase
@@ -69,10 +72,12 @@ meas tran xc when xtop.ramp=xtop.vth rise=5 td=150u
 meas tran rc when xtop.xtiming.rst=half fall=1 td=$&xc
 meas tran xp when xtop.ramp=xtop.vth rise=5 td=310u
 meas tran rp when xtop.xtiming.rst=half fall=1 td=$&xp
-let dead_time_ns = 1e9*(rc - xc)
-let dead_time_ptat_ns = 1e9*(rp - xp)
-* the same from both periods and the reference currents, assuming it is equal in each
-let dead_fit_ns = 1e3*(t_ctat_us*ic - t_ptat_us*ip)/(ic - ip)
+let dead_ctat_ns = 1e9*(rc - xc)
+let dead_ptat_ns = 1e9*(rp - xp)
+* fixed time common to both phases, from the periods and the ramp slopes
+let rate_ctat = 1/(sc_b - sc_a)
+let rate_ptat = 1/(sp_b - sp_a)
+let dead_fit_ns = 1e3*(t_ctat_us*rate_ctat - t_ptat_us*rate_ptat)/(rate_ctat - rate_ptat)
 
 * osc pulse and comparator pulse in the same periods
 meas tran oc_on when osc_out=half rise=1 td=$&xc
@@ -87,8 +92,8 @@ meas tran cp_on when xtop.cmp=half rise=1 td=$&xp
 meas tran cp_off when xtop.cmp=half fall=1 td=$&xp
 let cmp_width_ns = 1e9*(cc_off - cc_on)
 let cmp_width_ptat_ns = 1e9*(cp_off - cp_on)
-let comp_delay_ns = 1e9*(cc_on - xc)
-let comp_delay_ptat_ns = 1e9*(cp_on - xp)
+let delay_ctat_ns = 1e9*(cc_on - xc)
+let delay_ptat_ns = 1e9*(cp_on - xp)
 
 * ramp level 5 ns after release, shows any kick left by the reset
 let tkc = rc + 5n
@@ -99,7 +104,7 @@ let release_ctat_mv = 1e3*kick_c
 let release_ptat_mv = 1e3*kick_p
 
 print t_ctat_us t_ptat_us ratio_osc ratio_ref ratio_error_pct slope_ratio ratio_ctat_settle
-print dead_time_ns dead_time_ptat_ns dead_fit_ns osc_width_ns osc_width_ptat_ns
-print comp_delay_ns comp_delay_ptat_ns cmp_width_ns cmp_width_ptat_ns release_ctat_mv release_ptat_mv
+print delay_ctat_ns delay_ptat_ns dead_ctat_ns dead_ptat_ns dead_fit_ns
+print osc_width_ns osc_width_ptat_ns cmp_width_ns cmp_width_ptat_ns release_ctat_mv release_ptat_mv
 .endc
 .end

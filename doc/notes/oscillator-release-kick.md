@@ -15,3 +15,5 @@ The ramp is now held by a second reset switch driven from a one-shot. cmp emptie
 The dead time is measured from the ramp crossing vth to the end of the reset. Most of it is comparator delay, which rose when wire loads were added to the comparator's internal nodes. Part of that delay falls with the ramp slope and acts as a small offset in VH. The circuit without the one-shot gives +2.03% at ss_cold with Gear integration, so that error comes from the comparator and not from the reset. Its delay there is 120 to 190 ns and is longer in the slower phase. The ss_cold error is not explained by the slopes, which match the DC ratio within 0.2%, and the ff_hot error and the dead time are still above the 0.5% and 60 ns aimed for in this block.
 
 The table was made with the 31 by 31 um capacitor. It was then reduced to 28 by 28 um to bring the ff_hot conversion within 0.6 ms, and the same bench at ff_hot gave -0.83% with a 121 ns dead time. In the whole conversion these errors stay within 0.4 LSB of the DC reference at every corner (convert, schematic).
+
+The one-shot now refills q through 200 kohm into a 2 by 2 um cap, so the ramp is held for about 3 ns after cmp falls, and the dead time is 14 to 37 ns at every corner (oscillator-dead-time.md).

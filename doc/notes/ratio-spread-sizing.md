@@ -15,8 +15,14 @@ The kit's threshold mismatch is 10.9 mV um for pfet_01v8_lvt and 5.5 mV um for n
 
 Their sum in quadrature is 3.1% against the 2.75% simulated. The mirrors and the multiplier's small side set the spread, and the resistors do not.
 
-The mirror units are now 8/16 um and the beta multiplier units 8/4 um, which doubles each unit's area and costs no current. The first 30 samples gave 1.92% sigma/mean (core_temp, schematic, tt, seeds 1 to 30, with the first-cut start-up). Over 100 samples the spread is 2.06% on the schematic and 2.13% with the drawn core and start-up extracted, and the 30 seeds of the sign-off run give 2.45 to 2.54% on the extracted netlists (core_temp, tt). With 30 samples the estimate of sigma itself scatters by about 13%, so the design sits near 2.1% and misses the 2% aim. The project's row ratio_spread prints the figure as a stretch row, because the figure it serves, the one-point trim, is a stretch row of the specification.
+## Second attempt: 8/16 um mirror units
 
-A second hand estimate with the new sizes gives 1.1% for each output mirror, 1.1% for the beta multiplier, 0.6% for the PTAT loop mirror and 0.4% for the CTAT loop, 2.0% in all. Reaching 1.8% would take the beta multiplier to 4 against 48 units or the mirror units to 16/16 um. Either grows the drawn core well past 200 by 150 um, and the larger mirror gates slow the start-up, which already takes up to 184 us of the 200 us allowed at ss_cold with the start-up extracted. Neither was tried.
+With 8/16 um mirror units and 8/4 um beta multiplier units, which double each unit's area at no cost in current, the spread was 2.06% over 100 samples on the schematic and 2.13% with the drawn core and start-up extracted (core_temp, tt, seeds 1 to 100). A second hand estimate with those sizes gave 1.1% for each output mirror, 1.1% for the beta multiplier, 0.6% for the PTAT loop mirror and 0.4% for the CTAT loop, 2.0% in all.
 
-The price of the present sizes is headroom and curvature. The mirror VSG rises by about 40 mV, the start-up after the ramp at ss_cold takes 155.7 us instead of 129.0 us (schematic, before the start-up floors), and the fit residual grows from 0.51 to 0.75 degC at tt, 0.40 to 0.64 degC at ss_cold and 0.63 to 0.92 degC at ff_hot (core_temp, schematic). Each is inside its limit. The one-point trim error itself comes from the model, which is not built yet.
+The larger mirror gates cost the start-up its margin. A starting loop pulls its mirror gate down only through the follower, the beta multiplier diode and the resistor, so the gate slews with the loop current itself, and with twice the gate area the PTAT gate took about 80 us to settle after the ramp. The start-up took up to 184.1 us of the 200 us allowed over the 30 samples at ss_cold, and 197.9 us at ss, 1.1 V, 0 degC with res and cap high and at ff, 1.1 V, 0 degC (startup, drawn core and start-up extracted). A kick device that pulled each mirror gate down while the chain was active brought every start-up near 102 us, but the DC sweeps of the core then found operating points with the kick partly on at several temperatures of most corners, so it was dropped.
+
+## Present sizes
+
+The mirror units are back at 8/8 um and the beta multiplier keeps its 8/4 um units. The spread is 3.3% sigma/mean over 100 samples and 3.5% over the 30 seeds of the sign-off run (core_temp, tt, drawn core and start-up extracted), which misses the 2% aim. The project's row ratio_spread prints it as a stretch row, because the figure it serves, the one-point trim, is a stretch row of the specification. The start-up takes 143 to 154 us over the 30 samples at ss_cold and at most 168 us at the crossings (startup, extracted).
+
+Reaching 2% without the start-up penalty would need a start-up that discharges the mirror gates directly without a second DC state, or a beta multiplier of 4 against 48 units with the mirror units at 8/16 um. Neither was built. The one-point trim error itself comes from the model, which is not built yet.
