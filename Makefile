@@ -51,12 +51,12 @@ pending:
 check: test signoff
 
 convert: build
-	signoff sim signoff/khotsense.toml convert --corner tt
+	signoff sim signoff/khotsense.toml convert --corner tt --samples 0
 
 .PHONY: plots
 
 plots: build
-	signoff sim signoff/khotsense.toml core_temp
+	signoff sim signoff/khotsense.toml core_temp --samples 0
 	$(PYTHON) scripts/plot_curves.py
 
 # block benches at the crossings of the ranges, outside CI

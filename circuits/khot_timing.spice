@@ -1,7 +1,8 @@
 .subckt khot_timing vdd vss en en_b iptat ictat ith sel sel_b run run_b cmp ramp vth osc
 
-* timing capacitor, 1.57 pf drawn: a 32-period conversion at ff_hot must end within 0.6 ms
-xct ramp vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+* timing capacitor, 1.35 pf drawn: a 32-period conversion at ff_hot must end within 0.6 ms
+* with the comparator offset of a mismatched die, which moves the threshold by up to 8%
+xct ramp vss sky130_fd_pr__cap_mim_m3_1 w=26 l=26
 
 * reset while cmp or rst is high, or run is low
 * cmp discharges the ramp at once, 4 um for a tau under 1 ns, and rst holds it for the fixed time

@@ -28,3 +28,5 @@ The table figures are from the osc bench, whose stand-in currents, threshold and
 ## Slope dependence
 
 The comparator lag shrinks on a steeper ramp while the feed-forward lead does not. At ff_hot the PTAT ramp is twice as steep as the CTAT ramp, so the dead times of the two phases differ by about 20 ns there, and by 3 to 6 ns at ss_cold and tt. A delay that goes as 1/slope is a fixed offset of the threshold and cancels in the ratio, so only the part that stays fixed in time moves the code. The osc bench prints that part as dead_fit_ns, the time common to both phases that fits the two periods, and the ratio error stays within 0.08% at every corner. A model that adds the two printed dead times to the periods as fixed times overstates the error at ff_hot.
+
+These runs were made while the core had 8/16 um mirror units, a sizing since dropped. The whole-circuit code errors with the present core are in the README.

@@ -21,8 +21,12 @@ With 8/16 um mirror units and 8/4 um beta multiplier units, which double each un
 
 The larger mirror gates cost the start-up its margin. A starting loop pulls its mirror gate down only through the follower, the beta multiplier diode and the resistor, so the gate slews with the loop current itself, and with twice the gate area the PTAT gate took about 80 us to settle after the ramp. The start-up took up to 184.1 us of the 200 us allowed over the 30 samples at ss_cold, and 197.9 us at ss, 1.1 V, 0 degC with res and cap high and at ff, 1.1 V, 0 degC (startup, drawn core and start-up extracted). A kick device that pulled each mirror gate down while the chain was active brought every start-up near 102 us, but the DC sweeps of the core then found operating points with the kick partly on at several temperatures of most corners, so it was dropped.
 
+## Third attempt: 8/4 um beta multiplier units alone
+
+With the mirror units back at 8/8 um and the beta multiplier kept at 8/4 um, the spread was 3.3% over 100 samples (core_temp, tt, extracted). The larger NMOS gates at the multiplier's bias node made the PTAT loop overshoot by 18 to 22% after a current step at six of the ten crossings of the ranges (loops, extracted, the crossings run), against the specification's 20%, where 8/2 um units give no overshoot. It was dropped as well.
+
 ## Present sizes
 
-The mirror units are back at 8/8 um and the beta multiplier keeps its 8/4 um units. The spread is 3.3% sigma/mean over 100 samples and 3.5% over the 30 seeds of the sign-off run (core_temp, tt, drawn core and start-up extracted), which misses the 2% aim. The project's row ratio_spread prints it as a stretch row, because the figure it serves, the one-point trim, is a stretch row of the specification. The start-up takes 143 to 154 us over the 30 samples at ss_cold and at most 168 us at the crossings (startup, extracted).
+The core is back at the first cut's sizes, 8/8 um mirror units and 8/2 um beta multiplier units. The spread is 3.0% sigma/mean over the 30 seeds of the sign-off run (core_temp, tt, drawn core and start-up extracted), which misses the 2% aim. The project's row ratio_spread prints it as a stretch row, because the figure it serves, the one-point trim, is a stretch row of the specification. The start-up takes 149 to 160 us over the 30 samples at ss_cold and at most 174 us at the crossings, and no loop overshoots (startup and loops, extracted).
 
-Reaching 2% without the start-up penalty would need a start-up that discharges the mirror gates directly without a second DC state, or a beta multiplier of 4 against 48 units with the mirror units at 8/16 um. Neither was built. The one-point trim error itself comes from the model, which is not built yet.
+Reaching 2% without the start-up and damping penalties would need a start-up that discharges the mirror gates directly without a second DC state, and more compensation on the PTAT loop's high-impedance node for a larger multiplier. Neither was built. The one-point trim error itself comes from the model, which is not built yet.
