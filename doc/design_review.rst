@@ -26,8 +26,10 @@ yet, the case says so and stays on the pending list of the sign-off.
      - The threshold is an ICTAT copy across res_high_po, so the CTAT period
        is C times R_th times a mirror ratio and follows the passives alone
        (6 us at tt, 7.8 us at ff_hot).
-     - conversion_time at every corner in the convert bench. The crossing of
-       ff, 70 degC and 1.1 V is a run outside CI that has not been made yet.
+     - conversion_time at every corner in the convert bench, and the
+       project's row conversion_time_samples at ff_hot. The crossing of ff,
+       70 degC and 1.1 V with res and cap high is in the crossings record
+       (0.479 ms).
    * - 2
      - A typical ratio of 1.0 leaves 1.30 LSB/degC at ss_cold and 0 degC, so
        quantization takes about 1.1 degC of the 3 degC trim error and a
@@ -112,8 +114,9 @@ yet, the case says so and stays on the pending list of the sign-off.
      - minor
      - Recomputed with the ICTAT threshold: the shortest is the PTAT period at
        ff, 70 degC with res and cap low, 2.1 us, above 1.5 clocks.
-     - function_corners at ss_cold and ff_hot. The crossing runs outside CI
-       have not been made yet.
+     - function_corners at ss_cold and ff_hot, and the convert runs of the
+       crossings record. The timing capacitor has since shrunk to 26 by 26
+       um, which brings the shortest period to about 1.8 us.
    * - 11
      - A start raised during the settle wait was accepted in ready one clock
        after done first rose. done then pulsed high for one clock with the
@@ -191,9 +194,10 @@ and each has a run that covers it now.
      - serious for the model window
      - 4 um steering switches, twice the comparator bias in both stages, a
        larger feed-forward capacitor and a 3 ns reset hold. The dead time
-       is now 33/38, 26/21 and 36/14 ns (CTAT/PTAT) at ss_cold, tt and
+       was 33/38, 26/21 and 36/14 ns (CTAT/PTAT) at ss_cold, tt and
        ff_hot, under 1% of the CTAT period, and the part common to both
-       phases is within 10 ns. The comparator costs about 0.28 uW more at
+       phases within 10 ns (oscillator block bench with the real core, run
+       while the core had 8/16 um mirror units). The comparator costs about 0.28 uW more at
        tt. The 20 ns phase difference at ff_hot is a slope-dependent lag
        that acts as a threshold offset and mostly cancels.
      - The oscillator block benches print delay_ctat_ns, delay_ptat_ns,
