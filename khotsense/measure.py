@@ -189,9 +189,8 @@ def conversion_window(time, start, done, vdd):
     return begin, end
 
 
-def count_windows(time, start, done, sel, run, vdd):
-    """CTAT phase (run rising to sel rising) and PTAT phase (run rising again to done rising) of one conversion."""
-    begin, end = conversion_window(time, start, done, vdd)
+def count_windows(time, sel, run, begin, end, vdd):
+    """CTAT phase (run rising to sel rising) and PTAT phase (run rising again to the end) of the conversion [begin, end]."""
     ctat_begin = rising_edge(time, run, vdd / 2, after=begin)
     if ctat_begin is None or ctat_begin >= end:
         raise ValueError("run does not rise between the start edge and done")

@@ -189,24 +189,22 @@ def startup(folder):
 
     # a loop is at its operating point once it holds still and the start-up no longer feeds it
     with blame(path.name):
-        settles, shares = [], []
+        settles, shares, finals = [], [], []
         for start, stop in windows:
-            ptat = measure.final_current(time, currents["ptat_loop"], start, stop, "ptat_loop")
-            measure.final_current(time, currents["ctat_loop"], start, stop, "ctat_loop")
+            final = {name: measure.final_current(time, current, start, stop, name) for name, current in currents.items()}
             released = measure.tail_mean(time, data["istartup"], start, stop, 0.05)
-            shares.append(abs(released) / ptat * 100)
+            shares.append(abs(released) / final["ptat_loop"] * 100)
             settles.append(max(measure.settle_time(time, currents, start, stop),
-                               measure.release_time(time, data["istartup"], RELEASED * ptat, start, stop)))
+                               measure.release_time(time, data["istartup"], RELEASED * final["ptat_loop"], start, stop)))
+            finals.append(final)
         powerdown = measure.tail_mean(time, data["ianalog"], events["enable_low_s"], events["enable_high_s"], 0.2)
-        ptat_loop, ctat_loop = (measure.tail_mean(time, currents[name], *windows[0], 0.05)
-                                for name in ("ptat_loop", "ctat_loop"))
     return [
         ("settle_us", settles[0] * 1e6),
         ("restart_us", settles[1] * 1e6),
         ("release_share_pct", max(shares)),
         ("powerdown_na", abs(powerdown) * 1e9),
-        ("ptat_loop_na", ptat_loop * 1e9),
-        ("ctat_loop_na", ctat_loop * 1e9),
+        ("ptat_loop_na", finals[0]["ptat_loop"] * 1e9),
+        ("ctat_loop_na", finals[0]["ctat_loop"] * 1e9),
     ]
 
 
@@ -222,8 +220,7 @@ def convert(folder):
     # each current averaged over the phase in which it charges the ramp
     with blame(path.name):
         begin, end = measure.conversion_window(time, data["start"], data["done"], events["vdd"])
-        ctat_phase, ptat_phase = measure.count_windows(time, data["start"], data["done"], data["sel_in"],
-                                                       data["run_in"], events["vdd"])
+        ctat_phase, ptat_phase = measure.count_windows(time, data["sel_in"], data["run_in"], begin, end, events["vdd"])
         current = measure.time_mean(time, data["ianalog"], begin, end)
         iptat = measure.time_mean(time, data["iptat"], *ptat_phase)
         ictat = measure.time_mean(time, data["ictat"], *ctat_phase)

@@ -243,7 +243,8 @@ def test_count_windows_split_the_phases():
     done = pulses(time, 1.2, [20e-6, 51e-6, 480e-6])
     sel = pulses(time, 1.2, [260e-6, 481e-6])
     run = pulses(time, 1.2, [60e-6, 260e-6, 264e-6, 481e-6])
-    ctat, ptat = measure.count_windows(time, start, done, sel, run, 1.2)
+    begin, end = measure.conversion_window(time, start, done, 1.2)
+    ctat, ptat = measure.count_windows(time, sel, run, begin, end, 1.2)
     assert ctat == pytest.approx((60.005e-6, 260.005e-6), abs=1e-11)
     assert ptat == pytest.approx((264.005e-6, 480.005e-6), abs=1e-11)
 
@@ -254,8 +255,9 @@ def test_count_windows_reject_a_phase_switch_after_done():
     done = pulses(time, 1.2, [20e-6, 51e-6, 480e-6])
     sel = pulses(time, 1.2, [490e-6])
     run = pulses(time, 1.2, [60e-6, 500e-6])
+    begin, end = measure.conversion_window(time, start, done, 1.2)
     with pytest.raises(ValueError):
-        measure.count_windows(time, start, done, sel, run, 1.2)
+        measure.count_windows(time, sel, run, begin, end, 1.2)
 
 
 def test_code_error_is_signed():
