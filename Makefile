@@ -46,7 +46,8 @@ signoff: build
 	done; $(MAKE) -s pending; exit $$status
 
 pending:
-	@echo "signoff/pending:"; grep -v '^[[:space:]]*$$' signoff/pending
+	@echo "signoff/pending:"; test -f signoff/pending || { echo "signoff/pending is missing" >&2; exit 1; }; \
+	  grep -v '^[[:space:]]*$$' signoff/pending || echo "(no open row)"
 
 check: test signoff
 
@@ -58,6 +59,8 @@ convert: build
 plots: build
 	signoff sim signoff/khotsense.toml core_temp --samples 0
 	$(PYTHON) scripts/plot_curves.py
+	signoff sim signoff/khotsense.toml model --samples 0
+	$(PYTHON) scripts/plot_trim.py
 
 # block benches at the crossings of the ranges, outside CI
 .PHONY: crossings

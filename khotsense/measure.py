@@ -1,5 +1,7 @@
 import numpy as np
 
+from khotsense import trim
+
 KELVIN = 273.15
 LEAST_LOOP_CURRENT = 1e-9
 
@@ -71,16 +73,8 @@ def nearest(sweep, values, point):
 def fit_residual(temperature, ratio, low=10.0, high=60.0, first=0.0, last=70.0):
     """Worst |T_est - T| in degC after fitting 1/r = a/T + b through low and high (T in kelvin)."""
     span = within(temperature, first, last, 1e-3)
-
-    # two-point fit
-    inverse_low = 1 / np.interp(low, temperature, ratio)
-    inverse_high = 1 / np.interp(high, temperature, ratio)
-    a = (inverse_low - inverse_high) / (1 / (low + KELVIN) - 1 / (high + KELVIN))
-    b = inverse_low - a / (low + KELVIN)
-    if not np.isfinite(a) or a == 0:
-        raise ValueError(f"ratio gives no fit between {low:g} and {high:g} degC")
-
-    estimate = a / (1 / ratio[span] - b) - KELVIN
+    a, b = trim.two_point(np.interp(low, temperature, ratio), np.interp(high, temperature, ratio), low, high)
+    estimate = trim.temperature(ratio[span], a, b, strict=False)
     error = np.abs(estimate - temperature[span])
     if not np.all(np.isfinite(error)):
         raise ValueError("fit gives no temperature at some sweep points")

@@ -131,7 +131,8 @@ module khot_ctrl (
         end
 
         CTAT_WARM: begin
-          if (osc_edge) begin
+          // edges in the first four clocks can be left over from the last ptat phase
+          if (osc_edge && clocks >= RUN_HOLD_CLOCKS) begin
             clocks  <= '0;
             periods <= '0;
             state   <= CTAT_COUNT;

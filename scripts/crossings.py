@@ -44,6 +44,10 @@ BENCHES = {
 SLOW = "each of its runs takes several minutes"
 LEFT_OUT = {
     "core_supply": "its one row, supply_shift, is set at tt alone, and the bench sweeps the supply itself",
+    "model": "it is the model of 1,000 dies, whose rows are set at 1.2 V, and each run takes about five minutes",
+    "agreement": "its row compares the model with the transistors at tt alone",
+    "logic": "it simulates the control's RTL, which no transistor corner bears on",
+    "flow": "it times the routed control at the kit's slow and fast Liberty, which no transistor corner bears on",
 }
 
 ROW_KEYS = ("name", "figure", "cell", "min", "max", "unit", "about", "stretch", "at")

@@ -184,8 +184,8 @@ def test_own_supply_row_is_not_judged(generated):
 
 def test_unsorted_bench_is_refused(tmp_path):
     config = tmp_path / "project.toml"
-    config.write_text((CASES / "crossings_project.toml").read_text() + '\n[[bench]]\nname = "model"\ncommand = "true"\n')
-    with pytest.raises(crossings.CrossingsError, match="bench model"):
+    config.write_text((CASES / "crossings_project.toml").read_text() + '\n[[bench]]\nname = "jitter"\ncommand = "true"\n')
+    with pytest.raises(crossings.CrossingsError, match="bench jitter"):
         crossings.configuration(config=config, limits=CASES / "crossings_project.limits.toml")
 
 
