@@ -38,8 +38,8 @@ yet, the case says so and stays on the pending list of the sign-off.
      - The output mirrors set the ratio to 1.1 to 1.2 at tt, 27 degC, giving
        at least 1.45 LSB/degC at ss_cold. The trim error is budgeted term by
        term with the fit residual held to 1.2 degC.
-     - resolution and residual at every corner (core_temp). The trim error
-       comes with the model, which is not built yet.
+     - resolution and residual at every corner (core_temp), and trim_error
+       from the model of 1,000 dies at every corner.
    * - 3
      - The last CTAT edge reaches the logic 2 to 3 clocks late. A further CTAT
        edge already in the synchroniser when sel changes would end ptat_warm
@@ -48,9 +48,9 @@ yet, the case says so and stays on the pending list of the sign-off.
      - ptat_warm holds run low for four clocks and discards every edge seen
        meanwhile. The shortest period (2.1 us, PTAT at ff_hot) is longer than
        that hold.
-     - function_corners (convert). The logic bench case with an osc edge 1 to
-       3 clocks before ctat_count ends comes with the logic bench, which is
-       not built yet.
+     - function_corners (convert), and the logic bench case that moves a
+       stale CTAT edge from 1.45 clocks before to 1.95 clocks after the end of
+       ctat_count. The planted fault ptat_warm_keeps_stale_edge must fail it.
    * - 4
      - A reference core without its own start-up and supply can sit in its
        zero-current state for the whole run, and once running it adds to the
@@ -71,8 +71,9 @@ yet, the case says so and stays on the pending list of the sign-off.
      - start is taken on a synchronised rising edge, a request during the wait
        is held, done falls on every accepted start and rises when n is
        loaded, and window is sampled when a start is accepted.
-     - The logic bench, which is not built yet. Its cases are on the pending
-       list.
+     - The logic bench cases: a start at several points of the settle
+       wait, a start held high, and a start with the window changed during a
+       conversion.
    * - 6
      - A diode chain whose released current is under 1 nA at ff_hot carries
        only picoamps at ss_cold. That can start the loops from a supply ramp
@@ -98,16 +99,16 @@ yet, the case says so and stays on the pending list of the sign-off.
        0.8 LSB at W = 32 for 100 ns at ff_hot.
      - minor
      - The dead time is held under 1% of the CTAT period at every corner,
-       and the model will take the delay of each phase and the part common
-       to both (dead_fit_ns) from the oscillator block bench at each corner.
-     - function_corners (convert). The model's delay term and the agreement
-       row come with the model.
+       and the model takes the reset time and the ramp time of each phase
+       from its own oscillator deck at each corner.
+     - function_corners (convert), the model's oscillator deck, and the
+       agreement row.
    * - 9
      - M saturating at 4095 with W = 256 and a slow oscillator gave a code 6%
        low that read as valid.
      - minor
      - Any saturated counter ends the conversion with n = 0.
-     - The logic bench case with a slow oscillator, not built yet.
+     - The logic bench case with an oscillator too slow for the counters.
    * - 10
      - The shortest period was named as PTAT at ff_hot, but with the old
        threshold it was CTAT at ss_cold.
@@ -127,8 +128,8 @@ yet, the case says so and stays on the pending list of the sign-off.
        kept low, so done first rises when that conversion loads n.
      - The control logic carries the fix. A directed Icarus case among the
        unit tests (a start during the wait, done must first rise with a
-       conversion's n) runs in CI. The logic bench case comes with the logic
-       bench, not built yet.
+       conversion's n) runs in CI, and the logic bench repeats it at several
+       points of the wait.
 
 The review left four choices to the design: the CTAT loop topology, the
 comparator's hysteresis scheme, the mid-swing held by the DC benches, and the
@@ -212,3 +213,24 @@ and each has a run that covers it now.
      - An ungated floor device of tens of picoamps on each sense node.
      - core_temp at every corner and at the ten crossings of the ranges
        (the crossings record).
+   * - 17
+     - A start raised within a clock of done let a PTAT pulse of the
+       finished conversion, still in the synchroniser, end the next
+       conversion's ctat_warm. The CTAT window then opened at that stale
+       edge and the count came out one LSB high, in 2 of 12 such
+       conversions of the logic bench.
+     - minor
+     - ctat_warm ignores edges detected in its first four clocks, as
+       ptat_warm does at the other change of phase.
+     - The logic bench case of a start right after done.
+   * - 18
+     - The model's first oscillator deck fed the timing block from ideal
+       current sources, which lack the capacitance of the core's mirror
+       outputs. The ramp carries that capacitance through the output
+       switches, more on the PTAT side, so the model read 37 where the
+       whole circuit converted to 36 at tt (agreement +1.0 LSB).
+     - serious for the agreement row
+     - The model's oscillator deck holds the real core, as the whole
+       circuit does.
+     - agreement (+0.21 LSB at tt); the planted fault
+       top_currents_swapped, which the agreement row must catch.
