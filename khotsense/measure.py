@@ -2,7 +2,6 @@ import numpy as np
 
 from khotsense import trim
 
-KELVIN = 273.15
 LEAST_LOOP_CURRENT = 1e-9
 
 

@@ -8,7 +8,7 @@ import sys
 import numpy as np
 from scipy import integrate
 
-from khotsense import post, trim
+from khotsense import measure, post, trim
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
@@ -101,10 +101,15 @@ def core_sweep(simulator, name, seed=None):
     if np.any(np.diff(temperature) <= 0) or temperature[0] > FIRST or temperature[-1] < LAST:
         raise SimulationError(f"{name}: the sweep does not rise over {FIRST:g} to {LAST:g} degC")
     for loop in ("ptat_loop", "ctat_loop", "iptat", "ictat", "ithreshold"):
-        least = np.min(columns[loop])
-        if least < 1e-9:
-            raise SimulationError(f"{name}: {loop} falls to {least:.3g} A, under 1 nA (loop off)")
+        running(name, columns[loop], loop)
     return temperature, columns
+
+
+def running(name, values, loop):
+    try:
+        measure.least_current(values, loop)
+    except ValueError as error:
+        raise SimulationError(f"{name}: {error}") from None
 
 
 def oscillator(simulator, core, temperature):
@@ -127,8 +132,7 @@ def oscillator(simulator, core, temperature):
         if not events[name] > 0:
             raise SimulationError(f"{folder.name}: {name} is {events[name]:g}, not positive")
     for name in ("ptat_loop", "ctat_loop"):
-        if events[name] < 1e-9:
-            raise SimulationError(f"{folder.name}: {name} falls to {events[name]:.3g} A, under 1 nA (loop off)")
+        running(folder.name, events[name], name)
     for phase in ("ctat", "ptat"):
         if not events[f"dead_{phase}"] < events[f"period_{phase}"] / 2:
             raise SimulationError(f"{folder.name}: the {phase} dead time is not under half its period")
@@ -264,9 +268,14 @@ def error_band(temperatures, errors):
 
 # dies
 
+def slope_axis(temperature):
+    """Temperature axis of the mismatch slope, -1 at 0 degC and +1 at 70 degC."""
+    return (np.asarray(temperature, dtype=float) - 35.0) / 35.0
+
+
 def mismatch_fit(sweep, nominal_ratio, sample_ratios):
     """Gain and temperature slope of ln(ratio / nominal) in each sample, and the worst departure from them."""
-    x = (sweep - 35.0) / 35.0
+    x = slope_axis(sweep)
     basis = np.stack([np.ones_like(x), x], axis=1)
     logs = np.log(np.asarray(sample_ratios) / nominal_ratio)
     coefficients, *_ = np.linalg.lstsq(basis, logs.T, rcond=None)
@@ -328,8 +337,7 @@ def bench(simulator, seeds=SAMPLE_SEEDS, dies=DIES, corner_temperature=27.0):
     # dies and their conversions
     rng = np.random.default_rng(DIE_SEED)
     die = draw_dies(coefficients, rng, dies)
-    x = (READ_TEMPERATURES - 35.0) / 35.0
-    scale = np.exp(die[:, :1] + die[:, 1:] * x)
+    scale = np.exp(die[:, :1] + die[:, 1:] * slope_axis(READ_TEMPERATURES))
     ctat, ptat = model.periods(READ_TEMPERATURES, scale)
 
     ctat = np.broadcast_to(ctat, scale.shape)
