@@ -29,6 +29,11 @@ TRACK_PITCH = 0.8
 BUS_WIDTH = 0.48
 BLOCK_SPACE = 2.0
 
+# resistor stripe
+HEAD_LENGTH = 2.08
+STRIPE_SPACE = 0.48
+RING_CLEAR = 1.2
+
 
 def snap(value):
     return round(value / 0.005) * 0.005
@@ -275,6 +280,119 @@ def mos_block(library, name, rows, rail, up, tracks=True):
     sheet.box("m2", x - 0.15, rail_y, x + 0.15, edge)
     pins.append((rail, x, 0.3))
     return Block(sheet, width, height, pins)
+
+
+# resistors
+
+def chain(devices):
+    """the segments in series order, from the end that no other segment shares"""
+    count = defaultdict(int)
+    for device in devices:
+        for net in device.nets[:2]:
+            count[net] += 1
+    start = next(device for device in devices if count[device.nets[0]] == 1)
+    ordered = [start]
+    while len(ordered) < len(devices):
+        ordered.append(next(device for device in devices if device.nets[0] == ordered[-1].nets[1]))
+    return ordered
+
+
+def resistor_block(library, major, minor, rail):
+    """major and minor chains interdigitated, one dummy at each end, vertical stripes"""
+    sheet = Sheet(library, "resistors")
+    w, length = major[0].w, major[0].l
+    pitch = w + STRIPE_SPACE
+    total = len(major) + len(minor)
+    minor_slots = {1 + int((k + 0.5) * total / len(minor)) for k in range(len(minor))}
+    slots = {}
+    for chain_index, segments in enumerate((major, minor)):
+        places = sorted(minor_slots) if chain_index else [s for s in range(1, total + 1) if s not in minor_slots]
+        for index, (segment, place) in enumerate(zip(segments, places)):
+            slots[place] = (chain_index, index, segment)
+
+    x0 = TAP + RING_CLEAR
+    bottom = TAP + RING_CLEAR + HEAD_LENGTH
+    top = bottom + length
+    width = 2 * x0 + (total + 1) * pitch + w
+    height = top + HEAD_LENGTH + RING_CLEAR + TAP
+    levels = {"outer": 1.75, "middle": 1.05, "inner": 0.35}
+
+    def level(end, name):
+        return bottom - levels[name] if end == "bottom" else top + levels[name]
+
+    def x_of(place):
+        return x0 + place * pitch
+
+    for place in range(total + 2):
+        x = x_of(place)
+        sheet.box("poly", x, bottom - HEAD_LENGTH, x + w, top + HEAD_LENGTH)
+        sheet.box("resistor", x, bottom, x + w, top)
+        for y0, y1 in ((bottom - 2.0, bottom), (top, top + 2.0)):
+            sheet.box("licon", x + (w - 0.19) / 2, y0, x + (w + 0.19) / 2, y1)
+        sheet.box("li", x, bottom - HEAD_LENGTH, x + w, bottom + 0.08)
+        sheet.box("li", x, top - 0.08, x + w, top + HEAD_LENGTH)
+    span = (x0, bottom - HEAD_LENGTH, x_of(total + 1) + w, top + HEAD_LENGTH)
+    for layer, grow in (("rpm", 0.2), ("psdm", 0.11), ("npc", 0.095)):
+        sheet.box(layer, span[0] - grow, span[1] - grow, span[2] + grow, span[3] + grow)
+
+    # dummies to the ring
+    for place, ring_x in ((0, TAP / 2), (total + 1, width - TAP / 2)):
+        for end in ("bottom", "top"):
+            y = level(end, "middle")
+            sheet.box("li", min(x_of(place), ring_x), y - 0.15, max(x_of(place) + w, ring_x), y + 0.15)
+
+    def link(a, b, end, name):
+        y = level(end, name)
+        if name == "middle":
+            sheet.box("li", x_of(a), y - 0.15, x_of(b) + w, y + 0.15)
+            return
+        for place in (a, b):
+            sheet.cut("mcon", x_of(place) + w / 2, y, 0.17)
+        sheet.box("m1", x_of(a) + 0.03, y - 0.145, x_of(b) + w - 0.03, y + 0.145)
+
+    pins = []
+    ends = {}
+    for place, (chain_index, index, segment) in slots.items():
+        ends.setdefault(chain_index, {})[index] = place
+    for chain_index, places in ends.items():
+        segments = major if chain_index == 0 else minor
+        for index in range(len(segments) - 1):
+            a, b = sorted((places[index], places[index + 1]))
+            end = "top" if index % 2 == 0 else "bottom"
+            link(a, b, end, "middle" if b == a + 1 else ("inner", "outer")[chain_index])
+        for index, net, end in ((0, segments[0].nets[0], "bottom"),
+                                (len(segments) - 1, segments[-1].nets[1], "top" if len(segments) % 2 else "bottom")):
+            x, y = x_of(places[index]) + w / 2, level(end, "middle")
+            sheet.cut("mcon", x, y, 0.17)
+            sheet.box("m1", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
+            sheet.via1(x, y)
+            sheet.box("m2", x - 0.15, 0, x + 0.15, y)
+            pins.append((net, x, 0.3))
+
+    tap_strip(sheet, 0, width, 0, "p", inset=TAP + 0.2)
+    tap_strip(sheet, 0, width, height - TAP, "p", inset=TAP + 0.2)
+    tap_strip(sheet, 0, height, 0, "p", vertical=True)
+    tap_strip(sheet, 0, height, width - TAP, "p", vertical=True)
+    sheet.via1(TAP + 0.6, TAP / 2)
+    sheet.box("m2", TAP + 0.45, 0, TAP + 0.75, TAP / 2)
+    pins.append((rail, TAP + 0.6, 0.3))
+    return Block(sheet, width, height, pins)
+
+
+# capacitor
+
+def capacitor(sheet, x, y, width, length, ground_y):
+    """MIM plate with its lower-left capm corner at (x, y); bottom plate strapped up to ground_y"""
+    sheet.box("capm", x, y, x + width, y + length)
+    sheet.box("m3", x - 0.2, y - 0.2, x + width + 0.2, y + length + 0.2)
+    sheet.box("m3", x - 0.2, y + length, x + 1.0, ground_y + 0.3)
+    sheet.box("m4", x + 0.195, y + 0.195, x + width - 0.195, y + length - 0.195)
+    for row in range(int((length - 0.6) / 0.8) + 1):
+        sheet.cuts("via3", x + 0.3, x + width - 0.3, y + 0.4 + row * 0.8, 0.2, 0.8)
+    # bottom plate down to the ring rail of the block above
+    sheet.via2(x + 0.4, ground_y)
+    sheet.box("m2", x + 0.2, ground_y - 0.2, x + 0.6, ground_y + 0.2)
+    sheet.via1(x + 0.4, ground_y)
 
 
 # channel
