@@ -4,6 +4,7 @@
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .param t_enable=2u t_start=270u
+.csparam t_start = {t_start}
 
 * supplies: analog blocks, logic and interface
 vanalog vdda 0 {vdd}
@@ -56,6 +57,10 @@ victat ictat_core ictat 0
 set num_threads=1
 save i(vanalog) vddd start done sel_in run_in n9 n8 n7 n6 n5 n4 n3 n2 n1 n0
 + i(viptat) i(victat) i(vptat_return) i(vctat_return)
+* the run ends once done is high again, 10 us after start has lowered it, with the code held on the outputs
+let stop_level = 0.9*@vanalog[dc]
+let t_armed = t_start + 10e-6
+stop when time > $&t_armed when v(done) > $&stop_level
 tran 100n 1.05m 0 50n
 
 let ianalog = -i(vanalog)
@@ -74,8 +79,9 @@ let n = 512*(n9[last] gt half) + 256*(n8[last] gt half) + 128*(n7[last] gt half)
 + + 8*(n3[last] gt half) + 4*(n2[last] gt half) + 2*(n1[last] gt half) + (n0[last] gt half)
 
 * loop currents over the conversion
-meas tran ptat_loop avg i(vptat_return) from=300u to=1.05m
-meas tran ctat_loop avg i(vctat_return) from=300u to=1.05m
+let t_end = time[last]
+meas tran ptat_loop avg i(vptat_return) from=300u to=$&t_end
+meas tran ctat_loop avg i(vctat_return) from=300u to=$&t_end
 
 echo "vdd $&supply" > convert.events
 echo "window 32" >> convert.events
