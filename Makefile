@@ -34,7 +34,7 @@ $(COSIM): rtl/khot_ctrl.sv benches/cosim/khot_ctrl_cosim.sv
 deps:
 	$(PYTHON) -m pip install -q -r requirements.txt
 
-build: deps corners cosim layout
+build: deps corners cosim layout curve
 
 test: deps
 	$(PYTHON) -m pytest -q tests
@@ -84,8 +84,33 @@ crossings: build
 layout:
 	$(PYTHON) layout/khot_core.py --out build/layout/khot_core.gds
 	$(PYTHON) layout/khot_startup.py --out build/layout/khot_startup.gds
+	$(PYTHON) layout/khot_comp.py --out build/layout/khot_comp.gds
+	$(PYTHON) layout/khot_timing.py --out build/layout/khot_timing.gds
+	$(PYTHON) layout/khot_analog.py --out build/layout/khot_analog.gds
+	rm -f build/layout/khot_analog.lef
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/khot_analog_lef.tcl \
+	  > build/layout/khot_analog_lef.log 2>&1 < /dev/null || { tail -20 build/layout/khot_analog_lef.log; exit 1; }
+	test -s build/layout/khot_analog.lef || { tail -20 build/layout/khot_analog_lef.log; exit 1; }
 
 layout-plot: layout
 	$(PYTHON) scripts/plot_layout.py --gds build/layout/khot_core.gds --cell khot_core --out doc/plots/khot_core_layout.png
 	$(PYTHON) scripts/plot_layout.py --gds build/layout/khot_startup.gds --cell khot_startup --size 5.5 4.3 \
 	  --out doc/plots/khot_startup_layout.png
+	$(PYTHON) scripts/plot_layout.py --gds build/layout/khot_comp.gds --cell khot_comp --size 7.5 4.2 --out doc/plots/khot_comp_layout.png
+	$(PYTHON) scripts/plot_layout.py --gds build/layout/khot_timing.gds --cell khot_timing --size 3.6 9.5 \
+	  --out doc/plots/khot_timing_layout.png
+	$(PYTHON) scripts/plot_layout.py --gds build/layout/khot_analog.gds --cell khot_analog --size 9 6.5 --out doc/plots/khot_analog_layout.png
+
+# typical curve of the one-point trim: curve rebuilds it from the curve bench at tt into build/curve, where the
+# sign-off's rebuilt check holds tables/typical_curve.csv to it, and typical-curve renews the committed table
+.PHONY: curve typical-curve
+
+CURVE := build/curve
+
+curve: layout
+	rm -rf $(CURVE)
+	signoff sim signoff/khotsense.toml curve --corner tt --samples 0 --out $(CURVE)/runs
+	cp $(CURVE)/runs/spec/curve/tt/typical_curve.csv $(CURVE)/typical_curve.csv
+
+typical-curve: curve
+	cp $(CURVE)/typical_curve.csv tables/typical_curve.csv

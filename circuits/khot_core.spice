@@ -162,9 +162,10 @@ xmpl6 ith_mirror ctat_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 a
 * output switches cut mirror leakage into the loads in power-down
 * the ramp outputs switch through nmos: a pmos here sits near its threshold at a 0.3 V drain,
 * works as a cascode, and its mirror-side charge kicks the ramp after every reset
-xmsiptat iptat_mirror en iptat vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 6/0.5 keeps the full ramp current up to vh + 100 mV at ss_cold, past the 3 sigma trip, where 1/0.5 lost it above vh + 45 mV
+xmsiptat iptat_mirror en iptat vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmsibias ibias en_b ibias_mirror vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmsictat ictat_mirror en ictat vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsictat ictat_mirror en ictat vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmsith ith en_b ith_mirror vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * power-down

@@ -1,8 +1,9 @@
 .subckt khot_timing vdd vss en en_b iptat ictat ith sel sel_b run run_b cmp ramp vth osc
 
-* timing capacitor, 1.35 pf drawn: a 32-period conversion at ff_hot must end within 0.6 ms
-* with the comparator offset of a mismatched die, which moves the threshold by up to 8%
-xct ramp vss sky130_fd_pr__cap_mim_m3_1 w=26 l=26
+* timing capacitor, 0.88 pf drawn: the comparator's input pair and feed-forward cap and the drawn
+* ramp wiring add about 1 pf, and a 32-period conversion at ff_hot must end within 0.6 ms
+* with the 3 sigma comparator offset, which moves the threshold by about 8%
+xct ramp vss sky130_fd_pr__cap_mim_m3_1 w=21 l=21
 
 * reset while cmp or rst is high, or run is low
 * cmp discharges the ramp at once, 4 um for a tau under 1 ns, and rst holds it for the fixed time
@@ -84,13 +85,5 @@ xb2r z rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42
 * drives one kit inverter
 xb3p osc z vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.49 as=0.49 pd=4.26 ps=4.26
 xb3n osc z vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.52 ps=2.52
-
-* wire load estimate
-cw_ramp ramp vss 20f
-cw_vth vth vss 8f
-cw_cmp cmp vss 8f
-cw_osc osc vss 8f
-cw_rst rst vss 5f
-cw_q q vss 3f
 
 .ends khot_timing

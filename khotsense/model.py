@@ -12,6 +12,8 @@ from khotsense import measure, post, trim
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
+TYPICAL_CURVE = ROOT / "tables" / "typical_curve.csv"
+CURVE_NAME = "typical_curve.csv"
 STDCELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 CLOCK = 1e-6
@@ -303,7 +305,48 @@ class Model:
         return self.oscillator.periods(temperature, iptat * ratio_scale, ictat, ithreshold)
 
 
-def bench(simulator, seeds=SAMPLE_SEEDS, dies=DIES, corner_temperature=27.0):
+def nominal_curve(model):
+    """Mean code of the nominal die at each reading temperature, over clock phases, from a seed of its own."""
+    ctat, ptat = model.periods(READ_TEMPERATURES)
+    codes, _ = convert(ctat, ptat, WINDOW, np.random.default_rng(DIE_SEED),
+                       shape=(AGREEMENT_DRAWS, READ_TEMPERATURES.size))
+    if np.any(codes == 0):
+        raise SimulationError("a nominal conversion saturated its counter")
+    return codes.mean(axis=0)
+
+
+def stored_curve(path=TYPICAL_CURVE):
+    """a and b of the one typical curve that the one-point trim of every die uses."""
+    try:
+        temperatures, codes = trim.read_curve(path)
+        if temperatures[0] > FIRST or temperatures[-1] < LAST:
+            raise ValueError(f"{path}: the stored curve does not cover {FIRST:g} to {LAST:g} degC")
+        return trim.fit(temperatures, codes)
+    except ValueError as error:
+        raise SimulationError(str(error)) from None
+
+
+def nominal_model(simulator):
+    sweep, columns = core_sweep(simulator, "core")
+    runs = {t: oscillator(simulator, (sweep, columns), t) for t in OSCILLATOR_TEMPERATURES}
+    return Model(sweep, columns, Oscillator(runs))
+
+
+def curve(simulator, note):
+    """Writes the nominal curve of this corner in the stored curve's form."""
+    codes = nominal_curve(nominal_model(simulator))
+    trim.write_curve(simulator.folder / CURVE_NAME, READ_TEMPERATURES, codes, note)
+    return {f"code_{t:g}c": float(codes[READ_TEMPERATURES == t][0]) for t in (FIRST, 27.0, LAST)}
+
+
+def one_point_errors(codes, trim_one, a, b):
+    """Error in degC of each die's readings after the one-point trim on the curve (a, b)."""
+    a1, b1 = trim.one_point(trim_one, a, b)
+    return trim.temperature(codes, a1[:, None], b1[:, None]) - READ_TEMPERATURES
+
+
+def bench(simulator, seeds=SAMPLE_SEEDS, dies=DIES, corner_temperature=27.0, curve_path=TYPICAL_CURVE):
+    typical_a, typical_b = stored_curve(curve_path)
     sweep, columns = core_sweep(simulator, "core")
     nominal_ratio = columns["iptat"] / columns["ictat"]
 
@@ -360,17 +403,21 @@ def bench(simulator, seeds=SAMPLE_SEEDS, dies=DIES, corner_temperature=27.0):
     a, b = trim.two_point(trim_low, trim_high)
     two_point_errors = trim.temperature(codes, a[:, None], b[:, None]) - READ_TEMPERATURES
 
-    # one-point trim on the nominal die's mean codes
-    nominal_ctat, nominal_ptat = model.periods(READ_TEMPERATURES)
-    nominal_codes, _ = convert(nominal_ctat, nominal_ptat, WINDOW, rng, shape=(AGREEMENT_DRAWS, READ_TEMPERATURES.size))
-    nominal_a, nominal_b = trim.fit(READ_TEMPERATURES, nominal_codes.mean(axis=0))
-    a1, b1 = trim.one_point(trim_one, nominal_a, nominal_b)
-    one_point_errors = trim.temperature(codes, a1[:, None], b1[:, None]) - READ_TEMPERATURES
-    untrimmed_errors = trim.temperature(codes, nominal_a, nominal_b) - READ_TEMPERATURES
+    # one-point trim on the stored typical curve, as production stores one for every die,
+    # and on this corner's own nominal curve, which a test of the die cannot know
+    nominal_codes = nominal_curve(model)
+    nominal_a, nominal_b = trim.fit(READ_TEMPERATURES, nominal_codes)
+    typical_errors = one_point_errors(codes, trim_one, typical_a, typical_b)
+    own_errors = one_point_errors(codes, trim_one, nominal_a, nominal_b)
+    untrimmed_errors = trim.temperature(codes, typical_a, typical_b) - READ_TEMPERATURES
+    at_one = np.interp(trim.TRIM_ONE, READ_TEMPERATURES, nominal_codes)
+    nominal_errors = one_point_errors(nominal_codes[None, :], np.array([at_one]), typical_a, typical_b)
 
     figures = {}
     figures["trim2_error_degc"], figures["trim2_worst_at_degc"] = error_band(READ_TEMPERATURES, two_point_errors)
-    figures["trim1_error_degc"], figures["trim1_worst_at_degc"] = error_band(READ_TEMPERATURES, one_point_errors)
+    figures["trim1_error_degc"], figures["trim1_worst_at_degc"] = error_band(READ_TEMPERATURES, typical_errors)
+    figures["trim1_nominal_die_degc"] = float(np.max(np.abs(nominal_errors)))
+    figures["trim1_own_curve_error_degc"], _ = error_band(READ_TEMPERATURES, own_errors)
     figures["untrimmed_error_degc"], _ = error_band(READ_TEMPERATURES, untrimmed_errors)
     figures["trim2_largest_die_degc"] = float(np.max(np.abs(two_point_errors)))
     figures["ratio_spread_pct"] = float(100 * np.std(at_27, ddof=1) / np.mean(at_27))
@@ -381,14 +428,16 @@ def bench(simulator, seeds=SAMPLE_SEEDS, dies=DIES, corner_temperature=27.0):
     figures["trip_ptat_mv"] = float(1e3 * oscillator_model.at(oscillator_model.trip["ptat"], corner_temperature))
     figures["jitter_ctat_ppm"] = 1e6 * ctat_jitter
     figures["jitter_ptat_ppm"] = 1e6 * ptat_jitter
-    figures["code_27c"] = float(np.interp(27.0, READ_TEMPERATURES, nominal_codes.mean(axis=0)))
+    figures["code_27c"] = float(np.interp(27.0, READ_TEMPERATURES, nominal_codes))
 
-    table = np.column_stack([READ_TEMPERATURES, nominal_codes.mean(axis=0),
+    table = np.column_stack([READ_TEMPERATURES, nominal_codes,
                              two_point_errors.mean(axis=0), two_point_errors.std(axis=0, ddof=1),
-                             one_point_errors.mean(axis=0), one_point_errors.std(axis=0, ddof=1),
+                             typical_errors.mean(axis=0), typical_errors.std(axis=0, ddof=1),
+                             own_errors.mean(axis=0), own_errors.std(axis=0, ddof=1),
                              untrimmed_errors.mean(axis=0), untrimmed_errors.std(axis=0, ddof=1)])
     np.savetxt(simulator.folder / "model.csv", table, delimiter=",", fmt="%.6g",
-               header="temperature,code_mean,trim2_mean,trim2_sigma,trim1_mean,trim1_sigma,untrimmed_mean,untrimmed_sigma",
+               header="temperature,code_mean,trim2_mean,trim2_sigma,trim1_mean,trim1_sigma,"
+                      "trim1_own_mean,trim1_own_sigma,untrimmed_mean,untrimmed_sigma",
                comments="")
     return figures
 
@@ -425,7 +474,7 @@ def show(value):
 
 def main(arguments):
     parser = argparse.ArgumentParser(prog="python3 -m khotsense.model")
-    parser.add_argument("mode", choices=["bench", "agreement"])
+    parser.add_argument("mode", choices=["bench", "agreement", "curve"])
     options = parser.parse_args(arguments)
     names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP")
     if missing := [name for name in names if not os.environ.get(name)]:
@@ -437,6 +486,11 @@ def main(arguments):
         with np.errstate(divide="raise", invalid="raise", over="raise"):
             if options.mode == "bench":
                 figures = bench(simulator, corner_temperature=temperature)
+            elif options.mode == "curve":
+                corner = os.environ.get("SIGNOFF_CORNER", "an unnamed corner")
+                note = (f"generated by `make typical-curve` from the curve bench of signoff/khotsense.toml at {corner}: "
+                        "mean code of the nominal die, 256-period window")
+                figures = curve(simulator, note)
             else:
                 figures = agreement(simulator, temperature)
     except (SimulationError, ValueError, FloatingPointError, OSError) as error:

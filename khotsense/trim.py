@@ -1,5 +1,6 @@
 import argparse
 import math
+import pathlib
 import sys
 
 import numpy as np
@@ -73,6 +74,49 @@ def one_point(code, nominal_a, nominal_b, at=TRIM_ONE):
     return (nominal_a * scale)[()], (nominal_b * scale)[()]
 
 
+def write_curve(path, temperatures_c, codes, note):
+    """A stored curve: the note as a comment line, then temperature and code."""
+    rows = [f"{degc:g},{code:.6g}" for degc, code in zip(temperatures_c, codes)]
+    pathlib.Path(path).write_text("\n".join([f"# {note}", "temperature,code", *rows]) + "\n")
+
+
+def read_curve(path):
+    """Temperatures in degC and codes of a stored curve, as write_curve leaves it."""
+    path = pathlib.Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except FileNotFoundError:
+        raise ValueError(f"{path}: the stored curve is missing") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise ValueError(f"{path}: the stored curve cannot be read ({error.__class__.__name__})") from None
+    lines = [(number, line.strip()) for number, line in enumerate(lines, 1)
+             if line.strip() and not line.lstrip().startswith("#")]
+    if not lines:
+        raise ValueError(f"{path}: the stored curve is empty")
+    if [field.strip() for field in lines[0][1].split(",")] != ["temperature", "code"]:
+        raise ValueError(f"{path}: line {lines[0][0]} is not the header temperature,code")
+
+    rows = []
+    for number, line in lines[1:]:
+        fields = line.split(",")
+        try:
+            if len(fields) != 2:
+                raise ValueError
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise ValueError(f"{path}: line {number} is not a temperature and a code") from None
+    if len(rows) < 2:
+        raise ValueError(f"{path}: the stored curve has fewer than two readings")
+    temperatures, codes = np.array(rows).T
+    if not np.all(np.isfinite(temperatures)) or np.any(np.diff(temperatures) <= 0):
+        raise ValueError(f"{path}: the temperatures of the stored curve do not rise")
+    try:
+        positive_codes(codes)
+    except ValueError as error:
+        raise ValueError(f"{path}: {error}") from None
+    return temperatures, codes
+
+
 def temperature(codes, a, b, strict=True):
     """Temperature in degC of each code on the curve (a, b).
 
@@ -126,10 +170,10 @@ def calibrate(points, nominal):
     codes = [code for _, code in points]
     if len(points) == 1:
         if nominal is None:
-            raise ValueError("one --point needs the nominal curve (--nominal A B) for the one-point trim")
+            raise ValueError("one --point needs the nominal curve (--nominal A B or --curve FILE) for the one-point trim")
         return one_point(codes[0], *nominal, at=temperatures[0])
     if nominal is not None:
-        raise ValueError("--nominal goes with a single --point only")
+        raise ValueError("--nominal and --curve go with a single --point only")
     return fit(temperatures, codes)
 
 
@@ -141,14 +185,20 @@ def main(argv=None):
                         help="trim reading, code CODE at TEMP degC (two or more for the fit, one with --nominal)")
     parser.add_argument("--nominal", nargs=2, metavar=("A", "B"),
                         help="nominal a and b in code units, for the one-point trim")
+    parser.add_argument("--curve", metavar="FILE",
+                        help="stored nominal curve (tables/typical_curve.csv), for the one-point trim")
     parser.add_argument("codes", nargs="+", metavar="CODE")
     arguments = parser.parse_args(argv)
 
     try:
         points = [reading(text) for text in arguments.point]
         nominal = None
+        if arguments.nominal is not None and arguments.curve is not None:
+            raise ValueError("give the nominal curve once, as --nominal or as --curve")
         if arguments.nominal is not None:
             nominal = tuple(number(text, "nominal") for text in arguments.nominal)
+        if arguments.curve is not None:
+            nominal = fit(*read_curve(arguments.curve))
         codes = [number(text, "code") for text in arguments.codes]
         a, b = calibrate(points, nominal)
         degc = temperature(codes, a, b)

@@ -124,6 +124,12 @@ def transistor(sheet, x, y, w, l, kind, reach=0.32):
     sheet.cut("mcon", contact, middle, 0.17)
     sheet.box("m1", contact - 0.16, middle - 0.16, contact + 0.16, middle + 0.16)
 
+    # a gate shorter than the licon gets a poly pad, and narrower strips keep met1 apart across it
+    half = 0.16
+    if l < 0.33:
+        sheet.box("poly", contact - 0.135, middle - 0.165, x + w + reach + 0.165, middle + 0.165)
+        half = 0.13
+
     # source below, drain above
     strips = []
     for centre in (y - 0.145, y + l + 0.145):
@@ -131,7 +137,7 @@ def transistor(sheet, x, y, w, l, kind, reach=0.32):
         left, right = min(x + 0.02, x + w / 2 - 0.25), max(x + w - 0.02, x + w / 2 + 0.25)
         sheet.box("li", left, centre - 0.085, right, centre + 0.085)
         sheet.cuts("mcon", left, right, centre, 0.17, 0.36, margin=0.06)
-        sheet.box("m1", min(left, x), centre - 0.16, max(right, x + w), centre + 0.16)
+        sheet.box("m1", min(left, x), centre - half, max(right, x + w), centre + half)
         strips.append(centre)
     return strips[0], middle, strips[1]
 
@@ -297,9 +303,11 @@ def chain(devices):
     return ordered
 
 
-def resistor_block(library, major, minor, rail):
-    """major and minor chains interdigitated, one dummy at each end, vertical stripes"""
-    sheet = Sheet(library, "resistors")
+def resistor_block(library, major, minor, rail, name="resistors"):
+    """major and minor chains interdigitated, one dummy at each end, vertical stripes.
+    A chain of odd length ends at the top: on the rail it goes up to the ring, otherwise
+    its line comes down over the nearer end dummy."""
+    sheet = Sheet(library, name)
     w, length = major[0].w, major[0].l
     pitch = w + STRIPE_SPACE
     total = len(major) + len(minor)
@@ -341,8 +349,11 @@ def resistor_block(library, major, minor, rail):
             y = level(end, "middle")
             sheet.box("li", min(x_of(place), ring_x), y - 0.15, max(x_of(place) + w, ring_x), y + 0.15)
 
+    jumpers = []
+
     def link(a, b, end, name):
         y = level(end, name)
+        jumpers.append((end, name, x_of(a), x_of(b) + w))
         if name == "middle":
             sheet.box("li", x_of(a), y - 0.15, x_of(b) + w, y + 0.15)
             return
@@ -350,7 +361,7 @@ def resistor_block(library, major, minor, rail):
             sheet.cut("mcon", x_of(place) + w / 2, y, 0.17)
         sheet.box("m1", x_of(a) + 0.03, y - 0.145, x_of(b) + w - 0.03, y + 0.145)
 
-    pins = []
+    pins, crossings = [], []
     ends = {}
     for place, (chain_index, index, segment) in slots.items():
         ends.setdefault(chain_index, {})[index] = place
@@ -365,9 +376,23 @@ def resistor_block(library, major, minor, rail):
             x, y = x_of(places[index]) + w / 2, level(end, "middle")
             sheet.cut("mcon", x, y, 0.17)
             sheet.box("m1", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
+            if end == "top" and net == rail:
+                if any(side == "top" and kind == "outer" and low < x < high for side, kind, low, high in jumpers):
+                    raise SystemExit(f"{name}: the {net} end of a chain is under a jumper")
+                sheet.box("m1", x - 0.16, y, x + 0.16, height - TAP / 2)
+                continue
             sheet.via1(x, y)
-            sheet.box("m2", x - 0.15, 0, x + 0.15, y)
-            pins.append((net, x, 0.3))
+            down = x
+            if end == "top":
+                place = places[index]
+                dummy = 0 if place < total + 1 - place else total + 1
+                down = x_of(dummy) + w / 2
+                if any(low < max(x, down) and min(x, down) < high for low, high in crossings):
+                    raise SystemExit(f"{name}: two chain ends cross at the top")
+                crossings.append((min(x, down) - 0.5, max(x, down) + 0.5))
+                sheet.box("m2", min(x, down) - 0.15, y - 0.15, max(x, down) + 0.15, y + 0.15)
+            sheet.box("m2", down - 0.15, 0, down + 0.15, y)
+            pins.append((net, down, 0.3))
 
     tap_strip(sheet, 0, width, 0, "p", inset=TAP + 0.2)
     tap_strip(sheet, 0, width, height - TAP, "p", inset=TAP + 0.2)
@@ -395,6 +420,51 @@ def capacitor(sheet, x, y, width, length, ground_y):
     sheet.via1(x + 0.4, ground_y)
 
 
+def capacitor_block(library, name, caps, rail, up=True):
+    """MIM capacitors side by side, each bottom plate strapped to a met2 line on the rail at its left.
+    With up, the block sits in the lower band and the top plates leave upward in met4 (block.risers),
+    since the channel takes lower band pins in met2 only. Otherwise the block sits in the upper band
+    and each top plate comes down through via3 and via2 to a met2 line at the bottom edge."""
+    sheet = Sheet(library, name)
+    margin = 2.4                                  # unrelated met3 stays 1.34 from capm (Magic capm.11)
+    height = max(cap.l for cap in caps) + 0.4 + margin
+    base = 0.2 if up else margin
+    pins, risers, x = [], [], 1.0
+    for cap in caps:
+        if cap.w < 2.0:
+            raise SystemExit(f"{name}: {cap.name} is too narrow for its riser")
+        low, high = base, base + cap.l
+        sheet.box("capm", x, low, x + cap.w, high)
+        sheet.box("m3", x - 0.2, low - 0.2, x + cap.w + 0.2, high + 0.2)
+        sheet.box("m4", x + 0.195, low + 0.195, x + cap.w - 0.195, high - 0.195)
+        rows = int((cap.l - 0.8) / 0.8 + 1e-9) + 1
+        first = snap(low + cap.l / 2 - (rows - 1) * 0.4)
+        for row in range(rows):
+            sheet.cuts("via3", x + 0.3, x + cap.w - 0.3, first + row * 0.8, 0.2, 0.8)
+        riser = x + min(cap.w / 2, 1.5)
+        if up:
+            sheet.box("m4", riser - 0.25, high - 0.5, riser + 0.25, height)
+            risers.append((cap.nets[0], riser, 0.5))
+        else:
+            sheet.box("m4", riser - 0.5, 0.3, riser + 0.5, low + 0.5)
+            sheet.cut("via3", riser, 0.6, 0.2)
+            sheet.box("m3", riser - 0.2, 0.29, riser + 0.2, 0.91)
+            sheet.via2(riser, 0.6)
+            sheet.box("m2", riser - 0.15, 0.0, riser + 0.15, 0.785)
+            pins.append((cap.nets[0], riser, 0.3))
+
+        # bottom plate
+        turn = height - 0.8 if up else 0.8
+        sheet.box("m3", x - 0.8, min(low - 0.2, turn - 0.3), x - 0.1, max(high + 0.2, turn + 0.3))
+        sheet.via2(x - 0.45, turn)
+        sheet.box("m2", x - 0.6, turn - 0.185 if up else 0.0, x - 0.3, height if up else turn + 0.185)
+        pins.append((rail, x - 0.45, 0.3))
+        x += cap.w + 3.0
+    block = Block(sheet, x - 2.6, height, pins)
+    block.risers = risers
+    return block
+
+
 # channel
 
 def lower_band(top, blocks):
@@ -408,7 +478,7 @@ def lower_band(top, blocks):
     return pins, origins
 
 
-def upper_band(top, blocks, pins, ports, loose=(), quiet=(), shield="vss"):
+def upper_band(top, blocks, pins, ports, loose=(), quiet=(), shield="vss", probes=()):
     """blocks left to right over the channel that joins their pins to those below"""
     placed, x = [], 0.0
     for block in blocks:
@@ -416,15 +486,16 @@ def upper_band(top, blocks, pins, ports, loose=(), quiet=(), shield="vss"):
         x += block.width + BLOCK_SPACE
     for x, block in placed:
         pins = pins + [(net, snap(x + px), width, "above", "m2") for net, px, width in block.pins]
-    height = channel(top, pins, 0.0, ports, loose, quiet, shield)
+    height = channel(top, pins, 0.0, ports, loose, quiet, shield, probes)
     for x, block in placed:
         top.cell.add(gdstk.Reference(block.sheet.cell, (snap(x), snap(height))))
 
 
-def channel(sheet, pins, bottom, ports, loose=(), quiet=(), shield="vss"):
+def channel(sheet, pins, bottom, ports, loose=(), quiet=(), shield="vss", probes=()):
     """met3 buses between the lower band (pins from below) and the upper band; returns its height.
     Loose ports, which no device uses, get a labelled bus of their own. Quiet nets share the
-    lowest track in met2, under a met3 plate on the shield net."""
+    lowest track in met2, under a met3 plate on the shield net. Probed inner nets get a label
+    without a pin, so that they keep their name in the extracted netlist."""
     spans = {}
     for net, x, width, side, layer in pins:
         low, high = spans.get(net, (x, x))
@@ -434,6 +505,8 @@ def channel(sheet, pins, bottom, ports, loose=(), quiet=(), shield="vss"):
             spans[net] = (spans[net][0] - 1.0, spans[net][0] + 1.0)
     if unlabelled := [net for net in ports if net not in spans and net not in loose]:
         raise SystemExit(f"ports with no bus: {', '.join(unlabelled)}")
+    if unprobed := [net for net in probes if net not in spans]:
+        raise SystemExit(f"probed nets with no bus: {', '.join(unprobed)}")
     end = max((high for low, high in spans.values()), default=0.0)
     for index, net in enumerate(net for net in loose if net not in spans):
         spans[net] = (end - 2.0 - 3.0 * index, end - 3.0 * index)
@@ -464,6 +537,8 @@ def channel(sheet, pins, bottom, ports, loose=(), quiet=(), shield="vss"):
         sheet.box("m2" if net in quiet else "m3", low - 0.3, y - BUS_WIDTH / 2, high + 0.3, y + BUS_WIDTH / 2)
         if net in ports:
             sheet.port(net, low - 0.3, y - BUS_WIDTH / 2, low + 0.7, y + BUS_WIDTH / 2)
+        elif net in probes:
+            sheet.cell.add(gdstk.Label(net, (snap(low + 0.2), snap(y)), layer=LABEL[0], texttype=LABEL[1]))
     for net, x, width, side, layer in pins:
         y = level[net]
         if net in quiet:

@@ -48,6 +48,9 @@ LEFT_OUT = {
     "agreement": "its row compares the model with the transistors at tt alone",
     "logic": "it simulates the control's RTL, which no transistor corner bears on",
     "flow": "it times the routed control at the kit's slow and fast Liberty, which no transistor corner bears on",
+    "curve": "it writes the typical curve of the one-point trim at tt, and no row judges it",
+    "headroom": "its rows are set at ss_cold with 30 mismatch samples, and its phases are sized for tt and ss_cold",
+    "comp_offset": "its spread is a statistic of mismatch samples, which the crossings do not run",
 }
 
 ROW_KEYS = ("name", "figure", "cell", "min", "max", "unit", "about", "stretch", "at")

@@ -56,7 +56,7 @@ def main(argv=None):
             axes.fill_between(data["temperature"], mean - 3 * sigma, mean + 3 * sigma, color=line.get_color(),
                               alpha=0.2)
 
-    for axes, title in zip(panels, ("two-point trim at 10 and 60 degC", "one-point trim at 30 degC")):
+    for axes, title in zip(panels, ("two-point trim at 10 and 60 degC", "one-point trim at 30 degC, typical curve")):
         axes.axhline(3.0, color="k", linewidth=0.8, linestyle="--")
         axes.axhline(-3.0, color="k", linewidth=0.8, linestyle="--")
         axes.set_title(title, fontsize=10)

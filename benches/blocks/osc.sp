@@ -45,7 +45,7 @@ xload osc 0 0 vlog vlog oscb sky130_fd_sc_hd__inv_1
 .control
 set num_threads=1
 save v(osc) v(cmp) v(ramp) v(vth) v(xtim.rst) i(vdd)
-tran 1n 90u 0 10n
+tran 1n 90u 0 1n
 let half = 0.5*@vdd[dc]
 
 * periods, osc rising to osc rising, the first of each phase skipped
@@ -63,36 +63,54 @@ let dead_fit_ns = 1e9*(t_ctat*cur_ctat - t_ptat*cur_ptat)/(cur_ctat - cur_ptat)
 
 * comparator delay and dead time in the third period of each phase
 * the dead time runs from the ramp crossing vth to the fall of rst, which releases the ramp
-meas tran xc when v(ramp)=v(vth) rise=3 td=2u
-meas tran cc when v(cmp)=half rise=1 td=$&xc
-meas tran rc when v(xtim.rst)=half fall=1 td=$&xc
-meas tran xp when v(ramp)=v(vth) rise=3 td=54u
-meas tran cp when v(cmp)=half rise=1 td=$&xp
-meas tran rp when v(xtim.rst)=half fall=1 td=$&xp
+* the feed-forward can trip the comparator just below vth, and then it starts at the ramp's peak
+meas tran ac when v(ramp)=0.1 rise=3 td=2u
+meas tran rc when v(xtim.rst)=half fall=1 td=$&ac
+meas tran peak_c max v(ramp) from=$&ac to=$&rc
+meas tran at_c max_at v(ramp) from=$&ac to=$&rc
+meas tran vh_c find v(vth) at=$&at_c
+if peak_c > vh_c
+  meas tran xc when v(ramp)=v(vth) rise=1 td=$&ac
+else
+  let xc = at_c
+end
+meas tran ap when v(ramp)=0.1 rise=3 td=54u
+meas tran rp when v(xtim.rst)=half fall=1 td=$&ap
+meas tran peak_p max v(ramp) from=$&ap to=$&rp
+meas tran at_p max_at v(ramp) from=$&ap to=$&rp
+meas tran vh_p find v(vth) at=$&at_p
+if peak_p > vh_p
+  meas tran xp when v(ramp)=v(vth) rise=1 td=$&ap
+else
+  let xp = at_p
+end
+meas tran cc when v(cmp)=half rise=1 td=$&ac
+meas tran cp when v(cmp)=half rise=1 td=$&ap
 let delay_ctat_ns = 1e9*(cc - xc)
 let delay_ptat_ns = 1e9*(cp - xp)
 let dead_ctat_ns = 1e9*(rc - xc)
 let dead_ptat_ns = 1e9*(rp - xp)
 let dead_share_pct = 100*(rc - xc)/t_ctat
+let trip_below_mv = 1e3*(vh_c - peak_c)
 
 * osc and cmp pulses in the same periods
-meas tran oc_on when v(osc)=half rise=1 td=$&xc
-meas tran oc_off when v(osc)=half fall=1 td=$&xc
-meas tran op_on when v(osc)=half rise=1 td=$&xp
-meas tran op_off when v(osc)=half fall=1 td=$&xp
-meas tran cc_off when v(cmp)=half fall=1 td=$&xc
+meas tran oc_on when v(osc)=half rise=1 td=$&ac
+meas tran oc_off when v(osc)=half fall=1 td=$&ac
+meas tran op_on when v(osc)=half rise=1 td=$&ap
+meas tran op_off when v(osc)=half fall=1 td=$&ap
+meas tran cc_off when v(cmp)=half fall=1 td=$&ac
 let osc_width_ns = 1e9*(oc_off - oc_on)
 let osc_width_ptat_ns = 1e9*(op_off - op_on)
 let cmp_width_ns = 1e9*(cc_off - cc)
 
-* ramp 5 ns after release, and the threshold at the crossing
+* ramp 5 ns after release, and the threshold at the trip
 let tkc = rc + 5n
 let tkp = rp + 5n
 meas tran kick_c find v(ramp) at=$&tkc
 meas tran kick_p find v(ramp) at=$&tkp
 let release_ctat_mv = 1e3*kick_c
 let release_ptat_mv = 1e3*kick_p
-meas tran vh find v(vth) at=$&xc
+let vh = vh_c
 
 * supply, the ideal core stand-ins excluded
 meas tran idd avg i(vdd) from=$&tc1 to=$&tc4
@@ -105,7 +123,7 @@ let powerdown_na = -1e9*iddpd
 let t_ctat_us = 1e6*t_ctat
 let t_ptat_us = 1e6*t_ptat
 print t_ctat_us t_ptat_us ratio ratio_ideal ratio_error_pct dead_fit_ns
-print delay_ctat_ns delay_ptat_ns dead_ctat_ns dead_ptat_ns dead_share_pct
+print delay_ctat_ns delay_ptat_ns dead_ctat_ns dead_ptat_ns dead_share_pct trip_below_mv
 print osc_width_ns osc_width_ptat_ns cmp_width_ns release_ctat_mv release_ptat_mv vh
 print supply_na supply_ptat_na powerdown_na
 .endc
