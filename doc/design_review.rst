@@ -234,3 +234,53 @@ and each has a run that covers it now.
        circuit does.
      - agreement (+0.21 LSB at tt); the planted fault
        top_currents_swapped, which the agreement row must catch.
+
+Review of the built specification
+---------------------------------
+
+The built design was read again for the tails that a production lot brings,
+with short runs outside CI: DC sweeps of the extracted core's output currents
+against their drain voltage at ss_cold, the comparator's DC trip over mismatch
+seeds, and the model's nominal curves at each corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 19
+     - The one-point trim took the nominal curve of the corner it was
+       judged at, which a production test cannot know, so the printed
+       1.8 to 2.0 degC was optimistic.
+     - serious
+     - The model scales one stored typical curve (tables/typical_curve.csv,
+       written by the curve bench at tt) at every corner. The model at 1.2 V
+       then gives 1.67, 4.25 and 7.39 degC at tt, ss_cold and ff_hot (core
+       and start-up extracted), so the stretch row misses until a process
+       monitor tells the trim which curve to use.
+     - the one-point stretch row; the rebuilt check on the stored table.
+   * - 20
+     - The comparator's 2/0.5 um input pair and 1/0.5 um load gave about
+       22 mV sigma of offset, which stretches the CTAT period by Vos/VH and
+       made about 1.6% of dies miss the 0.6 ms conversion time at ff_hot.
+     - serious
+     - Two 10/1 um pair units and two 2/2.5 um load units a side, with the
+       lag that they add taken back in the first stage: 5.1 to 5.3 mV sigma
+       over 30 samples at each corner (extracted comparator). The heavier
+       ramp load is offset by a 21 by 21 um timing capacitor.
+     - comp_offset and comp_trip in signoff/khotsense.toml, the offset row
+       of signoff/khot_comp.toml. The conversion time at the 3 sigma offset
+       has no row yet and is on the pending list.
+   * - 21
+     - At ss_cold the core's 1/0.5 um output switches starved the CTAT
+       current from about 45 mV above VH, so a die whose trip lay there read
+       high in ratio, and no row compared the oscillating current with the
+       DC one.
+     - serious
+     - 6/0.5 um output switches: the drop at VH + 60 mV falls from 35% to
+       1.3% (DC sweep of the extracted core, ss_cold).
+     - ramp_headroom and ramp_top_drop, 30 samples at ss_cold.
