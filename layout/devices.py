@@ -478,7 +478,7 @@ def lower_band(top, blocks):
     return pins, origins
 
 
-def upper_band(top, blocks, pins, ports, loose=(), quiet=(), shield="vss", probes=()):
+def upper_band(top, blocks, pins, ports, loose=(), quiet=(), shield="vss", probes=(), pitch=TRACK_PITCH, lowest=()):
     """blocks left to right over the channel that joins their pins to those below"""
     placed, x = [], 0.0
     for block in blocks:
@@ -486,16 +486,18 @@ def upper_band(top, blocks, pins, ports, loose=(), quiet=(), shield="vss", probe
         x += block.width + BLOCK_SPACE
     for x, block in placed:
         pins = pins + [(net, snap(x + px), width, "above", "m2") for net, px, width in block.pins]
-    height = channel(top, pins, 0.0, ports, loose, quiet, shield, probes)
+    height = channel(top, pins, 0.0, ports, loose, quiet, shield, probes, pitch, lowest)
     for x, block in placed:
         top.cell.add(gdstk.Reference(block.sheet.cell, (snap(x), snap(height))))
 
 
-def channel(sheet, pins, bottom, ports, loose=(), quiet=(), shield="vss", probes=()):
+def channel(sheet, pins, bottom, ports, loose=(), quiet=(), shield="vss", probes=(), pitch=TRACK_PITCH, lowest=()):
     """met3 buses between the lower band (pins from below) and the upper band; returns its height.
     Loose ports, which no device uses, get a labelled bus of their own. Quiet nets share the
     lowest track in met2, under a met3 plate on the shield net. Probed inner nets get a label
-    without a pin, so that they keep their name in the extracted netlist."""
+    without a pin, so that they keep their name in the extracted netlist. Lowest nets, fast nets
+    whose devices all sit in the lower band, take the lowest met3 tracks, so that their risers
+    stay short."""
     spans = {}
     for net, x, width, side, layer in pins:
         low, high = spans.get(net, (x, x))
@@ -511,15 +513,24 @@ def channel(sheet, pins, bottom, ports, loose=(), quiet=(), shield="vss", probes
     for index, net in enumerate(net for net in loose if net not in spans):
         spans[net] = (end - 2.0 - 3.0 * index, end - 3.0 * index)
 
-    tracks, remaining = [], sorted((net for net in spans if net not in quiet), key=lambda net: (spans[net][0], net))
-    while remaining:
-        track, end = [], -math.inf
-        for net in remaining:
-            if spans[net][0] > end + 1.0:
-                track.append(net)
-                end = spans[net][1]
-        tracks.append(track)
-        remaining = [net for net in remaining if net not in track]
+    if above := sorted({net for net, x, width, side, layer in pins if side == "above"} & set(lowest)):
+        raise SystemExit(f"lowest nets with pins above: {', '.join(above)}")
+
+    def allocate(nets):
+        tracks, remaining = [], sorted(nets, key=lambda net: (spans[net][0], net))
+        while remaining:
+            track, end = [], -math.inf
+            for net in remaining:
+                if spans[net][0] > end + 1.0:
+                    track.append(net)
+                    end = spans[net][1]
+            tracks.append(track)
+            remaining = [net for net in remaining if net not in track]
+        return tracks
+
+    tracks = allocate([net for net in spans if net not in quiet and net not in lowest])
+    if lowest:
+        tracks += [[]] + allocate([net for net in spans if net in lowest])
 
     # a met2 line of one quiet net would cross the bus of another, so they must fit on one track
     if quiet:
@@ -529,8 +540,8 @@ def channel(sheet, pins, bottom, ports, loose=(), quiet=(), shield="vss", probes
         tracks += [[], list(quiet)]
 
     # pins from below climb in met4, so they never meet the met2 coming down
-    height = len(tracks) * TRACK_PITCH + 3.0
-    levels = [bottom + height - 1.0 - (index + 0.5) * TRACK_PITCH for index in range(len(tracks))]
+    height = len(tracks) * pitch + 3.0
+    levels = [bottom + height - 1.0 - (index + 0.5) * pitch for index in range(len(tracks))]
     level = {net: levels[index] for index, track in enumerate(tracks) for net in track}
     for net, (low, high) in spans.items():
         y = level[net]

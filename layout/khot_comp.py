@@ -9,11 +9,19 @@ from devices import build, lower_band, mos_block, snap, upper_band
 PAIR = [[None, "xia0", "xib0", None], [None, "xib1", "xia1", None]]
 LOAD = [[None, "xla0", "xlb0", None], [None, "xlb1", "xla1", None]]
 
-# pfets whose body is the switched supply vsw, and those on vdd, in wells of their own
-BIAS = ["xpb0", "xpt0", "xpt1", "xpt2", "xpt3", "xps0", "xps1"]
-SUPPLY = ["xhead", "xga", "xgb", "xdp"]
+# pfets whose body is the switched supply vsw, and the header on vdd, in wells of their own
+BIAS = ["xpb0", "xpt0", "xpt1", "xpt2", "xpt3"]
+SUPPLY = ["xhead"]
 
-SMALL = ["xwa", "xwb", "xnb0", "xnb1", "xnh", "xsh", "xsd", "xns", "xnc", "xgc", "xgd", "xdn", "xcb", "xcs"]
+# nfets in the order of their nets: the first stage's diodes and bias, then the hysteresis switches on n1,
+# the second stage, the gate and the driver
+SMALL = ["xwa", "xwb", "xnb0", "xnb1", "xcb", "xnh", "xsh", "xsd", "xns", "xnc", "xcs", "xgc", "xgd", "xdn"]
+# the second stage's pull-up (on vsw) and the gate and driver pfets (on vdd) sit beside them in the lower band,
+# so s2, a, out and ga stay on the lowest tracks: up in the channel they ran 50 um beside each other, which put
+# about 5 fF between a and s2 and between a and out and made the extracted comparator 250 ns late
+FAST_SW = ["xps0", "xps1"]
+FAST_DD = ["xga", "xgb", "xdp"]
+FAST_NETS = ["s2", "a", "ga", "x2", "out"]
 CAP = "xff"
 
 # the model's noise deck reads the first-stage output
@@ -53,7 +61,7 @@ def feed_forward(top, cap, x, y, pins):
 
 def draw(library, top, ports, devices):
     named = {device.name: device for device in devices}
-    listed = [name for row in PAIR + LOAD for name in row if name] + BIAS + SUPPLY + SMALL + [CAP]
+    listed = [name for row in PAIR + LOAD for name in row if name] + BIAS + SUPPLY + SMALL + FAST_SW + FAST_DD + [CAP]
     if unknown := sorted(set(listed) - set(named)):
         raise SystemExit(f"not in the schematic: {', '.join(unknown)}")
     if missing := sorted(set(named) - set(listed)):
@@ -67,13 +75,15 @@ def draw(library, top, ports, devices):
     supply = mos_block(library, "supply", [[named[name] for name in SUPPLY]], "vdd", up=False, tracks=False)
     load = mos_block(library, "load", rows(LOAD), "vss", up=True)
     small = mos_block(library, "small", [[named[name] for name in SMALL]], "vss", up=True, tracks=False)
+    fast_sw = mos_block(library, "fast_sw", [[named[name] for name in FAST_SW]], "vsw", up=True, tracks=False)
+    fast_dd = mos_block(library, "fast_dd", [[named[name] for name in FAST_DD]], "vdd", up=True, tracks=False)
 
     # nfets below the channel with the feed-forward cap under them, pfets above
-    pins, origins = lower_band(top, [load, small])
+    pins, origins = lower_band(top, [load, small, fast_sw, fast_dd])
     depth = max(block.height for block in (load, small))
     cap = named[CAP]
     feed_forward(top, cap, 1.0, -depth - 3.0 - cap.l, pins)
-    upper_band(top, [pair, bias, supply], pins, ports)
+    upper_band(top, [pair, bias, supply], pins, ports, lowest=FAST_NETS)
 
     for net in PROBES:
         x = next(pin[1] for pin in pins if pin[0] == net and pin[4] == "m2")
