@@ -1,10 +1,12 @@
-* khotsense ramp headroom, each phase's mean current while oscillating against the same die at dc and mid-swing
+* khotsense ramp headroom, each phase's mean current while oscillating against the same die at dc and mid-swing,
+* and the conversion time that the die's two periods give
 
 .include $ROOT/circuits/khot_top.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-* each phase holds its first reset for 2 us and then runs at least four periods at tt and ss_cold
-.param t_phase=30u
+* each phase holds its first reset for 2 us and then runs at least four periods: 30 us at tt and ss_cold,
+* 50 us at 1.5 v, where the ctat period of a slow die at ff_hot comes near 9 us
+.param t_phase = {vdd > 1.4 ? 50u : 30u}
 
 * supplies and enable, high from the start so that the operating point holds the running loops
 vanalog vdda 0 {vdd}
@@ -81,6 +83,17 @@ let over_ptat_mv = 1e3*(tran1.peak_ptat - tran1.vh)
 let ictat_na = 1e9*ictat_dc
 let iptat_na = 1e9*iptat_dc
 print current_error_pct ctat_error_pct ptat_error_pct vh_mv vh_dc_mv over_ctat_mv over_ptat_mv ictat_na iptat_na
+
+* conversion time with the 32-period window through the control's sequence (1 us clock):
+* the warm ctat period and 32 counted ones, the warm ptat period after run has been low for 4 clocks,
+* the ptat count over the clocks of the 32 ctat periods, and about 10 clocks of synchronisers and handshakes;
+* 14 us in all, which puts the nominal die at ff_hot within 1 us of its whole-circuit conversion
+let t_ctat = (tran1.tc4 - tran1.tc1)/3
+let t_ptat = (tran1.tp4 - tran1.tp1)/3
+let conversion_est_ms = 1e3*((2*32 + 1)*t_ctat + t_ptat + 14e-6)
+let t_ctat_us = 1e6*t_ctat
+let t_ptat_us = 1e6*t_ptat
+print conversion_est_ms t_ctat_us t_ptat_us
 
 * the same die held at vh + 60 mV, the 3 sigma trip with margin
 let top_gain = 1 + 0.06/vh_dc
