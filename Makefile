@@ -96,7 +96,7 @@ layout-plot: layout
 	$(PYTHON) scripts/plot_layout.py --gds build/layout/khot_core.gds --cell khot_core --out doc/plots/khot_core_layout.png
 	$(PYTHON) scripts/plot_layout.py --gds build/layout/khot_startup.gds --cell khot_startup --size 5.5 4.3 \
 	  --out doc/plots/khot_startup_layout.png
-	$(PYTHON) scripts/plot_layout.py --gds build/layout/khot_comp.gds --cell khot_comp --size 7.5 4.2 --out doc/plots/khot_comp_layout.png
+	$(PYTHON) scripts/plot_layout.py --gds build/layout/khot_comp.gds --cell khot_comp --size 7.5 5.5 --out doc/plots/khot_comp_layout.png
 	$(PYTHON) scripts/plot_layout.py --gds build/layout/khot_timing.gds --cell khot_timing --size 3.6 9.5 \
 	  --out doc/plots/khot_timing_layout.png
 	$(PYTHON) scripts/plot_layout.py --gds build/layout/khot_analog.gds --cell khot_analog --size 9 6.5 --out doc/plots/khot_analog_layout.png

@@ -4,9 +4,10 @@
 .include $ROOT/circuits/khot_top.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-* each phase holds its first reset for 2 us and then runs at least four periods: 30 us at tt and ss_cold,
-* 50 us at 1.5 v, where the ctat period of a slow die at ff_hot comes near 9 us
-.param t_phase = {vdd > 1.4 ? 50u : 30u}
+* each phase holds its first reset for 2 us and then runs at least three periods: 32 us at 1.1 and 1.2 v,
+* where the longest period, ctat with res and cap high, is near 6 us, and 40 us at 1.5 v, where the ctat
+* period of a slow die at ff_hot comes near 7 us
+.param t_phase = {vdd > 1.4 ? 40u : 32u}
 
 * supplies and enable, high from the start so that the operating point holds the running loops
 vanalog vdda 0 {vdd}
@@ -48,18 +49,18 @@ tran 2n $&t_stop 0 10n
 let half = 0.5*vdd
 let t_ptat = t_phase + 2u
 
-* mean over three whole periods of each phase, osc rising to osc rising, the first period skipped
+* mean over two whole periods of each phase, osc rising to osc rising, the first period skipped
 meas tran tc1 when osc_out=half rise=2 td=2u
-meas tran tc4 when osc_out=half rise=5 td=2u
+meas tran tc3 when osc_out=half rise=4 td=2u
 meas tran tp1 when osc_out=half rise=2 td=$&t_ptat
-meas tran tp4 when osc_out=half rise=5 td=$&t_ptat
-meas tran ictat_osc avg i(victat) from=$&tc1 to=$&tc4
-meas tran iptat_osc avg i(viptat) from=$&tp1 to=$&tp4
-meas tran vh avg xtop.vth from=$&tc1 to=$&tc4
-meas tran peak_ctat max xtop.ramp from=$&tc1 to=$&tc4
-meas tran peak_ptat max xtop.ramp from=$&tp1 to=$&tp4
-if tc4 > t_phase
-  echo "error: fewer than four ctat periods before the ptat phase"
+meas tran tp3 when osc_out=half rise=4 td=$&t_ptat
+meas tran ictat_osc avg i(victat) from=$&tc1 to=$&tc3
+meas tran iptat_osc avg i(viptat) from=$&tp1 to=$&tp3
+meas tran vh avg xtop.vth from=$&tc1 to=$&tc3
+meas tran peak_ctat max xtop.ramp from=$&tc1 to=$&tc3
+meas tran peak_ptat max xtop.ramp from=$&tp1 to=$&tp3
+if tc3 > t_phase
+  echo "error: fewer than three ctat periods before the ptat phase"
 end
 
 * the same die with both outputs held at vh/2
@@ -88,8 +89,8 @@ print current_error_pct ctat_error_pct ptat_error_pct vh_mv vh_dc_mv over_ctat_m
 * the warm ctat period and 32 counted ones, the warm ptat period after run has been low for 4 clocks,
 * the ptat count over the clocks of the 32 ctat periods, and about 10 clocks of synchronisers and handshakes;
 * 14 us in all, which puts the nominal die at ff_hot within 1 us of its whole-circuit conversion
-let t_ctat = (tran1.tc4 - tran1.tc1)/3
-let t_ptat = (tran1.tp4 - tran1.tp1)/3
+let t_ctat = (tran1.tc3 - tran1.tc1)/2
+let t_ptat = (tran1.tp3 - tran1.tp1)/2
 let conversion_est_ms = 1e3*((2*32 + 1)*t_ctat + t_ptat + 14e-6)
 let t_ctat_us = 1e6*t_ctat
 let t_ptat_us = 1e6*t_ptat

@@ -40,6 +40,8 @@ BENCHES = {
     "startup": None,
     "loops": None,
     "convert": ("ss", "ff"),
+    "headroom": None,
+    "comp_offset": None,
 }
 SLOW = "each of its runs takes several minutes"
 LEFT_OUT = {
@@ -49,8 +51,6 @@ LEFT_OUT = {
     "logic": "it simulates the control's RTL, which no transistor corner bears on",
     "flow": "it times the routed control at the kit's slow and fast Liberty, which no transistor corner bears on",
     "curve": "it writes the typical curve of the one-point trim at tt, and no row judges it",
-    "headroom": "its rows are set at ss_cold with 30 mismatch samples, and its phases are sized for tt and ss_cold",
-    "comp_offset": "its spread is a statistic of mismatch samples, which the crossings do not run",
 }
 
 ROW_KEYS = ("name", "figure", "cell", "min", "max", "unit", "about", "stretch", "at")

@@ -175,6 +175,14 @@ def test_configuration_leaves_out_statistics_and_other_benches(generated):
     rows = rows_of(generated)
     assert "ratio_spread" not in rows
     assert "supply_shift" not in rows
+    assert "comp_offset" not in rows and "conversion_time_3sigma" not in rows
+
+
+def test_configuration_runs_the_headroom_and_trip_rows_on_the_nominal_die(generated):
+    rows = rows_of(generated)
+    assert rows["ramp_headroom"]["max"] == 0.3 and "corners" not in rows["ramp_headroom"]
+    assert "at ss_cold alone with 30 mismatch samples" in rows["ramp_headroom"]["about"]
+    assert (rows["comp_trip"]["min"], rows["comp_trip"]["max"]) == (-5.0, 5.0)
 
 
 def test_own_supply_row_is_not_judged(generated):

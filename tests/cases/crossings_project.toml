@@ -30,6 +30,50 @@ deck = "benches/startup.sp"
 name = "loops"
 deck = "benches/loops.sp"
 
+[[bench]]
+name = "headroom"
+deck = "benches/headroom.sp"
+
+[[bench]]
+name = "comp_offset"
+deck = "benches/comp_offset.sp"
+
+[[spec]]
+name = "ramp_headroom"
+figure = "headroom.current_error_pct"
+max = 0.3
+unit = "%"
+corners = ["ss_cold"]
+samples = 30
+reason = "least overdrive at ss_cold"
+
+[[spec]]
+name = "conversion_time_3sigma"
+figure = "headroom.conversion_est_ms"
+statistic = "3sigma"
+max = 0.6
+unit = "ms"
+corners = ["ff_hot"]
+samples = 30
+reason = "longest at ff_hot"
+
+[[spec]]
+name = "comp_offset"
+figure = "comp_offset.offset_mv"
+statistic = "sigma"
+max = 6.0
+unit = "mV"
+samples = 30
+corners = ["tt", "ss_cold", "ff_hot"]
+reason = "every corner"
+
+[[spec]]
+name = "comp_trip"
+figure = "comp_offset.offset_mv"
+min = -5.0
+max = 5.0
+unit = "mV"
+
 [[spec]]
 name = "ratio_spread"
 figure = "core_temp.ratio_27c"

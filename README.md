@@ -3,24 +3,23 @@
 khotsense is an on-die temperature sensor for SKY130 built for a wireless sensor node that runs from an RF energy harvester and a small rechargeable cell. It converts die temperature into a count N = W x IPTAT/ICTAT using only MOS devices in subthreshold, on a supply of 1.1 to 1.5 V and under 3 uW. A PTAT beta multiplier and a CTAT VGS/R loop make the two currents, long-channel PMOS mirrors copy them out, and one relaxation oscillator turns each current into a period. The conversion control counts clocks over W CTAT periods and then counts PTAT periods over the same clocks, so the clock, the timing capacitor, the comparator threshold and the resistor sheet value cancel to first order. A two-point trim of 1/N = a/T + b at 10 and 60 degC gives the temperature.
 
 ```
-            +----------------------- khot_core ------------------------+
-            |  PTAT beta multiplier -- ptat_gate --+-- iptat --------+ |
- enable --> |  CTAT VGS/R loop ------- ctat_gate --+-- ictat ------+ | |
-            |                                      +-- ith ----+   | | |
-            |  khot_startup (diode chain, release) +-- ibias -+|   | | |
-            +---------------------------------------------------||--|-|-+
-                                                                ||  | |
-            +---------- khot_timing ---------------------------+||  | |
-            |  res_high_po threshold <------------- ith -------+|   | |
-            |  steering (sel) <----------------- ictat, iptat --+---+-+
-            |  cap_mim_m3_1 ramp, reset (cmp, run)              |
-            |  output buffer ---> osc                           |
-            +---------^------------ramp, vth---------------------+
-                      |  cmp          |
-                  khot_comp <---------+ (ibias)
-                                                   osc
- clk, start, window --> khot_ctrl (SystemVerilog) <---- ; sel, run ----> khot_timing
-                        n[9:0], done
++------------------------------- khot_analog, drawn macro, 527.9 x 374.4 um -------------------------------+
+|                                                                                                          |
+|  +----------------- khot_core ------------------+   +------- khot_timing -------+   +--- khot_comp ---+  |
+|  | PTAT beta multiplier ---- iptat -------------+---| steering (sel) --> ramp --+---| inp             |  |
+|  | CTAT VGS/R loop --------- ictat -------------+---| cap_mim_m3_1 ramp         |   |                 |  |
+|  |                          ith ----------------+---| res_high_po --> vth ------+---| inn         out |  |
+|  | khot_startup             ibias --------------+---+---------------------------+---| ibias        |  |  |
+|  +----------------------------------------------+   | reset (cmp, run) <--------+---+-- cmp <------+  |  |
+|                                                     | osc buffer --> osc -+     |   +-----------------+  |
+|                                                     +---------------------|-----+                        |
+|  kit inverters sky130_fd_sc_hd__inv_1 on vddd: enable, sel_in, run_in in; osc_out out                    |
++---^--------^--------^-----------------------------------------------------|------------------------------+
+    |        |        |                                                     |
+  enable   sel_in   run_in                                               osc_out
+    |        |        |                                                     |
+ clk, start, window --> khot_ctrl (SystemVerilog, routed on sky130_fd_sc_hd) <+
+                        n[9:0], done; sel and run drive sel_in and run_in
 ```
 
 ## Results
