@@ -259,9 +259,10 @@ seeds, and the model's nominal curves at each corner.
      - serious
      - The model scales one stored typical curve (tables/typical_curve.csv,
        written by the curve bench at tt) at every corner. The model at 1.2 V
-       then gives 1.67, 4.25 and 7.39 degC at tt, ss_cold and ff_hot (core
-       and start-up extracted), so the stretch row misses until a process
-       monitor tells the trim which curve to use.
+       then gives 2.78, 5.63 and 8.86 degC at tt, ss_cold and ff_hot (all four
+       analog blocks extracted, make signoff of 2026-12-22), against 2.78,
+       3.02 and 1.85 degC on each corner's own curve, so the stretch row
+       misses until a process monitor tells the trim which curve to use.
      - the one-point stretch row; the rebuilt check on the stored table.
    * - 20
      - The comparator's 2/0.5 um input pair and 1/0.5 um load gave about
@@ -269,12 +270,15 @@ seeds, and the model's nominal curves at each corner.
        made about 1.6% of dies miss the 0.6 ms conversion time at ff_hot.
      - serious
      - Two 10/1 um pair units and two 2/2.5 um load units a side, with the
-       lag that they add taken back in the first stage: 5.1 to 5.3 mV sigma
+       lag that they add taken back in the first stage: 3.4 to 3.6 mV sigma
        over 30 samples at each corner (extracted comparator). The heavier
-       ramp load is offset by a 21 by 21 um timing capacitor.
+       ramp load is offset by a 21 by 21 um timing capacitor. The conversion
+       time at ff_hot over 30 mismatch samples is 0.400 ms mean and 0.425 ms
+       at 3 sigma.
      - comp_offset and comp_trip in signoff/khotsense.toml, the offset row
-       of signoff/khot_comp.toml. The conversion time at the 3 sigma offset
-       has no row yet and is on the pending list.
+       of signoff/khot_comp.toml, and conversion_time_3sigma (the headroom
+       bench's periods of each die through the control's sequence, 30
+       samples at ff_hot).
    * - 21
      - At ss_cold the core's 1/0.5 um output switches starved the CTAT
        current from about 45 mV above VH, so a die whose trip lay there read
@@ -284,3 +288,19 @@ seeds, and the model's nominal curves at each corner.
      - 6/0.5 um output switches: the drop at VH + 60 mV falls from 35% to
        1.3% (DC sweep of the extracted core, ss_cold).
      - ramp_headroom and ramp_top_drop, 30 samples at ss_cold.
+   * - 22
+     - Drawn and extracted, the comparator tripped 280 ns after the ramp
+       crossed the threshold at ss_cold (17 ns with its schematic): its
+       second-stage nets ran 50 um beside each other in the channel and n1
+       carried twice the schematic's capacitance. On the 2.8 us PTAT period
+       at ff_hot the dead time made the 32-period code read 2.4 LSB low,
+       outside the specification's 2 LSB.
+     - serious
+     - The second stage, gate and driver moved to the lower band with their
+       nets on the lowest channel tracks, and the feed-forward cap grew to
+       32 um a side. The code now reads -1.25, -0.17 and -0.49 LSB at tt,
+       ss_cold and ff_hot. The dead time is 28 to 46 ns at tt and ff_hot but
+       107 to 116 ns at ss_cold, so the timing block's 1% rows stay missed
+       after three recorded attempts.
+     - function_corners and function_typical; dead_time_ctat and
+       dead_time_ptat of signoff/khot_timing.toml, on the pending list.

@@ -356,14 +356,18 @@ def netlist_text(config, netlists, log):
     extracted = [name for name in cells if any(key in library or key in entries.get(name, {}) for key in LAYOUT_KEYS)]
     schematic = [name for name in cells if name not in extracted]
     printed = re.search(r"(?m)^Not a sign-off\. Schematic of (.*?)(?: and \d+ more)?; runs in ", log)
-    plain = [name for name in printed[1].split(", ") if not name.startswith("sky130_")] if printed else []
+    names = printed[1].split(", ") if printed else []
+    plain = [name for name in names if not name.startswith("sky130_")]
+    kit = [name for name in names if name.startswith("sky130_")]
     wrong = [name for name in plain if name not in schematic]
-    if wrong or "schematic" in set().union(*netlists.values()) and not schematic:
+    # a run marked schematic needs a project cell without a layout key, or a kit cell that signoff sim named
+    if wrong or "schematic" in set().union(*netlists.values()) and not schematic and not kit:
         raise CrossingsError(f"signoff sim ran the schematic of {words(wrong) or 'a cell'}, which has a layout key in the configuration")
     if not extracted:
         return f"Every cell ({words(schematic)}) was simulated from its schematic, because no cell has a layout key in signoff/khotsense.toml yet."
     if not schematic:
-        return f"Every cell ({words(extracted)}) was simulated from its extracted layout, as the cells' keys in signoff/khotsense.toml give it."
+        return (f"Every cell ({words(extracted)}) was simulated from its extracted layout, as the cells' keys in signoff/khotsense.toml give it"
+                + (f", and the kit's {words(kit)} from the kit's netlist." if kit else "."))
     return (f"The extracted layouts of {words(extracted)} and the schematics of {words(schematic)} were simulated, "
             "as the cells' keys in signoff/khotsense.toml give them.")
 

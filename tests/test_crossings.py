@@ -217,3 +217,24 @@ def test_netlists_follow_the_layout_keys(run):
     log = run / "sim.log"
     log.write_text(log.read_text().replace("Schematic of khot_core, khot_startup;", "Schematic of khot_startup;"))
     assert "The extracted layouts of khot_core and the schematics of khot_startup were simulated" in report(run)
+
+
+def test_every_cell_drawn_with_a_kit_cell_from_its_netlist(run):
+    config = run / "crossings.toml"
+    config.write_text(config.read_text().replace('schematic = "circuits/{cell}.spice"\n',
+                                                 'schematic = "circuits/{cell}.spice"\nlayout = "build/layout/{cell}.gds"\n'))
+    log = run / "sim.log"
+    original = log.read_text()
+    # the runs are marked schematic, and signoff sim names no cell: refused
+    log.write_text(original.replace("Schematic of khot_core, khot_startup;", "Extracted netlists;"))
+    with pytest.raises(crossings.CrossingsError, match="schematic of a cell"):
+        report(run)
+    # only a kit cell ran from its netlist
+    log.write_text(original.replace("Schematic of khot_core, khot_startup;", "Schematic of sky130_fd_sc_hd__inv_1;"))
+    text = report(run)
+    assert "Every cell (khot_core and khot_startup) was simulated from its extracted layout" in text
+    assert "the kit's sky130_fd_sc_hd__inv_1 from the kit's netlist" in text
+    # a project cell named as schematic although it has a layout key: refused
+    log.write_text(original.replace("Schematic of khot_core, khot_startup;", "Schematic of khot_startup, sky130_fd_sc_hd__inv_1;"))
+    with pytest.raises(crossings.CrossingsError, match="schematic of khot_startup"):
+        report(run)

@@ -24,38 +24,45 @@ khotsense is an on-die temperature sensor for SKY130 built for a wireless sensor
 
 ## Results
 
-The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the design, the ports, the conversion sequence, the trim procedure and every figure with its source. The sensing core and its start-up are drawn, and every transistor figure holds their extracted layouts, with the comparator, the timing block and the kit inverters at the logic interface simulated from their schematics. The figures below come from `signoff run signoff/khotsense.toml` (through `make signoff`, as CI runs it) on the present design. The corners are tt (tt, 1.2 V, 27 degC), ss_cold (ss, 1.1 V, 0 degC, res and cap low) and ff_hot (ff, 1.5 V, 70 degC, res and cap high), and every limit is the specification's.
+The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the design, the ports, the analog macro, the conversion sequence, the trim procedure and every figure with its source. All four analog blocks are drawn, and every transistor figure comes from their extracted layouts (capacitance only), with the kit inverters at the logic interface from the kit's netlist. The figures below come from `signoff run signoff/khotsense.toml` (through `make signoff`, as CI runs it) on the present design, run on 2026-12-22. The corners are tt (tt, 1.2 V, 27 degC), ss_cold (ss, 1.1 V, 0 degC, res and cap low) and ff_hot (ff, 1.5 V, 70 degC, res and cap high), and every limit is the specification's unless the row says otherwise.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| trim_error, after the two-point trim, 1,000 dies, W = 256, 1.2 V (degC, 3 sigma) | at most 3.0 | 0.99 | 1.12 | 0.96 | model |
-| trim_error_one_point, stretch (degC, 3 sigma) | at most 3.0 | 1.82 | 1.80 | 1.97 | model |
-| agreement, model code less transistor code, W = 32 (LSB) | -1 to 1 | +0.21 | | | model and extracted |
-| function, code against 32 x IPTAT/ICTAT of the converting core (LSB) | -2 to 2 | -1.25 | -0.21 | -0.37 | extracted |
-| conversion time, W = 32 (ms) | at most 0.6 | 0.358 | 0.262 | 0.477 | extracted |
-| analog power during conversion (uW) | at most 3 (stretch 2) | 1.46 | | | extracted |
+| trim_error, after the two-point trim, 1,000 dies, W = 256, 1.2 V (degC, 3 sigma) | at most 3.0 | 1.74 | 1.90 | 1.04 | model |
+| trim_error_one_point, stretch, on the stored typical curve (degC, 3 sigma) | at most 3.0 | 2.78 | 5.63 | 8.86 | model |
+| agreement, model code less transistor code, W = 32 (LSB) | -1 to 1 | 0.00 | | | model and extracted |
+| function, code against 32 x IPTAT/ICTAT of the converting core (LSB) | -2 to 2 | -1.25 | -0.17 | -0.49 | extracted |
+| conversion time, W = 32 (ms) | at most 0.6 | 0.306 | 0.232 | 0.404 | extracted |
+| the same at 3 sigma over 30 mismatch samples, the project's own (ms) | at most 0.6 | | | 0.425 | extracted |
+| analog power during conversion (uW) | at most 3 (stretch 2) | 1.57 | | | extracted |
 | residual of the two-point fit, before quantization (degC) | at most 2.0 | 0.51 | 0.40 | 0.63 | extracted |
 | resolution, W = 256 (degC/LSB) | at most 0.8 | 0.53 | 0.62 | 0.45 | extracted |
-| start-up from a 100 us ramp, every corner / 30 samples at ss_cold (us) | at most 200 | 133.4 | 155.9 / 160.0 | 137.0 | extracted |
+| start-up from a 100 us ramp, every corner / 30 samples at ss_cold (us) | at most 200 | 133.4 | 156.0 / 160.1 | 137.0 | extracted |
+| comparator offset, sigma of 30 samples, the project's own (mV) | at most 6 | 3.49 | 3.56 | 3.41 | extracted |
 | logic bench failures / unknown bits after reset | 0 | 0 / 0 | | | RTL in Icarus |
 | setup / hold slack, slow and fast Liberty, 5% derate (ns); routing, antenna and placement violations | at least 0; 0 | 6.19 / 0.25; 0 | | | OpenROAD flow |
 
-Every binding row is met, and signoff/pending, which CI prints after every run, holds no row. The project's stretch row on the spread of IPTAT/ICTAT (sigma/mean at most 0.02 over 30 samples) is missed at 0.030. Larger mirror and beta multiplier units brought it to 2.1% but cost the start-up its margin and the PTAT loop its damping (the design note on the ratio spread's sizing), so the core keeps its first sizes, and the trim absorbs the spread, which acts almost as a pure gain.
+Every row of the specification is met except its two stretch rows: the one-point trim on one stored typical curve (5.63 and 8.86 degC at ss_cold and ff_hot, because the corners' curves differ from the typical one in b/a, which one reading cannot tell from a gain; a process monitor is the planned remedy) and the project's stretch row on the spread of IPTAT/ICTAT (0.029 against 0.02; the design note on the ratio spread's sizing). Two rows of the project's own miss and stay on signoff/pending, which CI prints after every run: the dead time of each phase, which the timing block's sign-off holds to 1% of the period. With the drawn comparator it is 1.1 to 1.4% at tt, 0.5 to 1.2% at ff_hot and 3.6 to 3.7% at ss_cold (`signoff run signoff/khot_timing.toml`), after three recorded attempts (the design note on the comparator's delay from its drawn wiring); the code rows above carry its effect and hold.
 
-The benches were also run at ten crossings of the ranges that the locked corners do not cover. `make crossings` runs them outside CI and writes doc/crossings.md. In the last run every binding row held at every crossing. That run predates the change of ctat_warm that discards stale edges, which does not act in a single conversion after the settle wait.
+The benches were also run at ten crossings of the ranges that the locked corners do not cover. `make crossings` runs them outside CI and writes doc/crossings.md; CROSSINGS_SUMMARY
 
 ## Layout
 
-khot_core and khot_startup are drawn by short gdstk scripts (layout/khot_core.py and layout/khot_startup.py, with the shared device and strap primitives in layout/devices.py). Each script reads the devices of its block from the schematic and stops if one has no place. `make layout` writes the GDS files under build/layout, which are never committed. In khot_core the 37 mirror units share one common-centroid array inside a ring of dummies, the beta multiplier's 2 and 24 units form a common-centroid array with dummies beside the CTAT sensor and follower units, and the 10 PTAT and 40 CTAT res_high_po segments are interdigitated in one array with a dummy at each end. Every port is labelled on met3 in the top cell.
+Every analog block is drawn by a short gdstk script in layout/ (khot_core.py, khot_startup.py, khot_comp.py, khot_timing.py), on the shared device, strap and channel primitives of layout/devices.py, and layout/khot_analog.py joins them into one macro. Each script reads the devices of its block from the schematic and stops if one has no place. `make layout` writes the GDS files and the macro's LEF abstract under build/layout, which are never committed. In khot_core the 37 mirror units share one common-centroid array inside a ring of dummies, the beta multiplier's 2 and 24 units form a common-centroid array with dummies, and the PTAT and CTAT res_high_po segments are interdigitated in one array with end dummies. In khot_comp the input pair and the load are each common-centroid with dummies. In khot_timing the two steering paths into the ramp are drawn alike, and the threshold resistor's segments lie in one array with end dummies.
 
-| Cell | Size (um) | DRC (Magic full, KLayout deck) | LVS | Extracted wiring |
-|---|---|---|---|---|
-| khot_core | 186.9 x 146.9 | no violation | 143 devices and 16 ports match | 1654 fF |
-| khot_startup | 56.1 x 36.0 | no violation | 27 devices and 10 ports match | 195 fF |
+| Cell | Size (um) | DRC (Magic full, KLayout deck) | LVS (netgen, parallel units merged) | Extracted wiring | Row on the cell alone |
+|---|---|---|---|---|---|
+| khot_core | 192.9 x 146.9 | no violation | 41 devices, 21 nets match | 1667 fF | residual 0.51 / 0.40 / 0.63 degC |
+| khot_startup | 56.1 x 36.0 | no violation | 37 devices, 23 nets match | 195 fF | (with khot_core) |
+| khot_comp | 84.4 x 62.2 | no violation | 34 devices, 18 nets match | 333 fF | offset sigma 3.49 / 3.56 / 3.41 mV |
+| khot_timing | 94.9 x 327.5 | no violation | 47 devices, 25 nets match | 233 fF | dead time 1.11 / 3.67 / 0.50 % (CTAT), missed |
+| khot_analog | 527.9 x 374.4 | no violation | 133 devices, 66 nets match | 4241 fF | CTAT period 4.77 / 3.60 / 6.33 us, PTAT period 4.16 / 4.24 / 3.10 us |
 
-signoff/khot_core.toml (kind analog) holds both cells and the residual row on their extracted netlists, 0.51, 0.40 and 0.63 degC at tt, ss_cold and ff_hot. The figures of this table are from `signoff run signoff/khot_core.toml` (through `make signoff`). In signoff/khotsense.toml both cells carry their layout keys, so every bench that holds them simulates their extraction. A planted layout fault (a mirror unit without its gate contact) must fail LVS.
+Figures are at tt / ss_cold / ff_hot, from `signoff run` of signoff/khot_core.toml, khot_comp.toml, khot_timing.toml and khot_analog.toml (through `make signoff`), each of kind analog. khot_core, khot_comp and khot_analog give SIGNOFF PASS; khot_timing gives SIGNOFF OPEN with its dead-time rows on the pending list. In signoff/khotsense.toml the four leaf cells carry their layout keys, so every bench simulates their extraction. The macro has a configuration of its own, because a listed parent hides its children's layout; it also runs the LEF check. Planted layout faults: a core mirror unit without its gate contact, and crossed iptat and ictat straps in the macro, each fail LVS.
 
-![Layout of khot_core](doc/plots/khot_core_layout.png)
+The macro places the blocks in one row (khot_startup, khot_core, khot_timing, khot_comp and six kit inverters between tap cells) under met3 trunks, and its seven pins (vdda, vddd, vss, enable, sel_in, run_in, osc_out) are met3 bars at the left edge, near the top. The datasheet gives their functions.
+
+![Floor plan of khot_analog](doc/plots/khot_analog_layout.png)
 
 ## Design files
 
@@ -65,6 +72,7 @@ signoff/khot_core.toml (kind analog) holds both cells and the residual row on th
 | circuits/khot_startup.spice | diode-chain start-up with one injection and one release path for each loop |
 | circuits/khot_comp.spice | two-stage continuous-time comparator with hysteresis |
 | circuits/khot_timing.spice | timing capacitor, reset, steering and dump switches, threshold resistor, output buffer |
+| circuits/khot_analog.spice | the analog macro: the four blocks and the kit inverters at the logic interface, with the core's output currents joined to the oscillator |
 | circuits/khot_top.spice | the level that joins the four blocks and the kit inverters at the logic interface, with the core's output currents on ports of their own so that a bench can read them; included by the benches, not a cell |
 | rtl/khot_ctrl.sv | conversion control |
 | flow/ | the OpenROAD flow of the control on sky130hd (configuration, constraints and the script that runs and times it) |
@@ -75,11 +83,11 @@ signoff/khot_core.toml (kind analog) holds both cells and the residual row on th
 | benches/cosim/khot_ctrl_cosim.sv | the control's wrapper for ngspice's d_cosim with Icarus Verilog |
 | khotsense/ | the figures that the benches print (measure.py, post.py), the trim procedure (trim.py) and the model of 1,000 dies (model.py) |
 | doc/datasheet.md | the datasheet |
-| layout/ | gdstk scripts of khot_core and khot_startup and their shared primitives |
+| layout/ | gdstk scripts of the four analog blocks and the macro, their shared primitives, and the Magic script that writes the macro's LEF |
 | signoff/ | the locked limits, the sign-off configurations of the whole sensor and of the drawn cells, and the pending list |
 | scripts/ | model headers of each corner, the gm/ID table sweep, the crossings run and the plots of the code, the trim error and the layout |
 | tests/ | unit tests of the measurements and scripts, their inputs (tests/cases/) and the planted faults (tests/faults/) |
-| tables/ | gm/ID tables of nfet_01v8_lvt and pfet_01v8_lvt, generated by `make tables` |
+| tables/ | gm/ID tables of nfet_01v8_lvt and pfet_01v8_lvt, generated by `make tables`, and the stored typical curve of the one-point trim, generated by `make typical-curve` |
 | doc/design_review.rst | the cases found in review, their fixes and the runs that cover them |
 | doc/crossings.md | the benches at the crossings of the ranges, generated by `make crossings` |
 | doc/notes/ | one note for each design failure met, with its cause and fix |
@@ -92,10 +100,10 @@ On a fresh machine, one command runs a conversion at the typical corner and prin
 
     make convert
 
-It builds the layouts and the control first and then simulates about 1 ms of the whole circuit on one core, which took 5.5 minutes on this machine (8 cores, most of them busy with other runs).
+It builds the layouts, the stored curve and the control first and then simulates the whole circuit on one core from enable until done rises after the conversion (about 0.58 ms at tt), which took under 3 minutes on this machine with other runs beside it.
 
 One command builds everything, runs the unit tests, runs `signoff run` on each configuration in signoff/ and prints the pending list:
 
     make check
 
-CI runs `.ci/run`, which installs the system packages and then calls `make check`. The sign-off of khotsense runs the model at three corners and the control's flow (about 5 minutes each) beside the transistor benches. Outside CI, `make crossings` runs the benches at the crossings of the ranges (about 6 minutes on 8 cores), `make plots` and `make layout-plot` remake the plots, `python3 -m khotsense.trim` reads codes after a trim (see the datasheet), and `make block-NAME CORNER=tt` runs one block bench.
+CI runs `.ci/run`, which installs the system packages and then calls `make check`. CI_DURATION In `make signoff` (18 minutes on this machine's 8 cores, 2026-12-22) the sign-off of khotsense takes 15 minutes: 12 for its rows and 3 for its planted faults. Its rows spend about 95 CPU-minutes: the whole-circuit conversions 40 (13 runs of up to 4 minutes, at ff_hot the longest, each ending when done rises), the headroom bench 31 (30 mismatch samples at ss_cold and 30 at ff_hot), the model 8 (three corners of about 3 minutes, beside 30 core samples each) and the control's flow and the agreement run 3 each. The four layout configurations take under a minute each. Outside CI, `make crossings` runs the benches at the crossings of the ranges (about 6 minutes on 8 cores), `make plots` and `make layout-plot` remake the plots, `python3 -m khotsense.trim` reads codes after a trim (see the datasheet), and `make block-NAME CORNER=tt` runs one block bench.

@@ -6,14 +6,15 @@ khotsense is an all-MOS temperature sensor for SKY130, built for a wireless sens
 
 Two self-biased loops in weak inversion make the currents. A beta multiplier of nfet_01v8_lvt units (2 against 24 units) sets a PTAT delta VGS across a res_high_po resistor, and a second loop forces the VGS of an nfet_01v8_lvt diode across a resistor of the same type, which gives the CTAT current. Long-channel pfet_01v8_lvt mirrors copy both currents out, with no cascode, because 1.1 V at the slow corner and 0 degC leaves no room for one. A diode-chain start-up serves both loops and releases each once it conducts.
 
-One relaxation oscillator turns each current into a period. The selected current charges a cap_mim_m3_1 timing capacitor, and a two-stage comparator with hysteresis resets it when the ramp reaches a threshold made by a CTAT copy across res_high_po. The CTAT period is therefore C R_th times a mirror ratio and follows the passives alone. The control (khot_ctrl, SystemVerilog) first counts clocks M over W CTAT periods and then counts PTAT periods over the same M clocks. The clock period, the capacitor, the comparator threshold and the resistor sheet value appear in both periods and cancel to first order. The reset time of the oscillator adds to both periods and does not cancel, and the model carries it.
+One relaxation oscillator turns each current into a period. The selected current charges a cap_mim_m3_1 timing capacitor, and a two-stage comparator with hysteresis resets it when the ramp reaches a threshold made by a CTAT copy across res_high_po. The CTAT period is therefore C R_th times a mirror ratio and follows the passives alone. The control (khot_ctrl, SystemVerilog) first counts clocks M over W CTAT periods and then counts PTAT periods over the same M clocks. The clock period, the capacitor, the comparator threshold and the resistor sheet value appear in both periods and cancel to first order. The oscillator's dead time (the comparator's delay past the threshold and the reset) adds to both periods and does not cancel, and the model carries it. The comparator's feed-forward capacitor takes the ramp's current into the first stage's diode near the top of the ramp and leads the trip by about C/gm, which cancels most of the delay at tt and ff_hot but not at ss_cold (see the oscillator figures below).
 
 | Block | Contents | View in the figures below |
 |---|---|---|
-| khot_core | PTAT beta multiplier, CTAT loop, output mirrors (6 PTAT and 5 CTAT units to the oscillator, 6 CTAT units for the threshold), power-down | extracted layout, 186.9 x 146.9 um |
+| khot_core | PTAT beta multiplier, CTAT loop, output mirrors (6 PTAT and 5 CTAT units to the oscillator, 6 CTAT units for the threshold) with 6/0.5 um output switches, power-down | extracted layout, 192.9 x 146.9 um |
 | khot_startup | diode-chain start-up, one injection and one release path for each loop | extracted layout, 56.1 x 36.0 um |
-| khot_comp | two-stage continuous-time comparator, PMOS input pair, feed-forward capacitor, switched-sink hysteresis | schematic with junction areas and estimated wire loads |
-| khot_timing | 26 x 26 um timing capacitor (1.35 pF drawn), reset one-shot, steering and dump switches, 2.99 Mohm threshold resistor, osc pulse stretcher | schematic with junction areas and estimated wire loads |
+| khot_comp | two-stage continuous-time comparator, PMOS input pair of two 10/1 um units a side and NMOS load, both common-centroid with dummies, 32 x 32 um feed-forward capacitor, switched-sink hysteresis | extracted layout, 84.4 x 62.2 um |
+| khot_timing | 21 x 21 um timing capacitor (0.88 pF drawn), reset one-shot, steering and dump switches drawn alike for both phases, 2.99 Mohm threshold resistor in one array with end dummies, osc pulse stretcher | extracted layout, 94.9 x 327.5 um |
+| khot_analog | the four analog blocks and six kit inverters (sky130_fd_sc_hd__inv_1) at the logic interface in one drawn macro, with a LEF abstract | extracted layout, 527.9 x 374.4 um |
 | khot_ctrl | conversion control | RTL in Icarus; routed on sky130_fd_sc_hd by the OpenROAD flow |
 
 ## Ports
@@ -27,6 +28,24 @@ One relaxation oscillator turns each current into a period. The selected current
 | window | in | 0 selects 32 periods, 1 selects 256; sampled when a conversion is accepted |
 | n[9:0] | out | result, loaded at the end of a conversion and held until the next one ends; 0 marks a timed-out or saturated conversion |
 | done | out | low in reset and during the settle wait; rises when the sensor is ready, falls when a start is accepted, rises again when n is loaded |
+
+## Analog macro
+
+khot_analog (circuits/khot_analog.spice, drawn by layout/khot_analog.py) holds every analog block and the kit inverters that buffer the logic signals, so an integrator places one hard macro beside the routed control. `make layout` writes build/layout/khot_analog.gds and its LEF abstract build/layout/khot_analog.lef (Magic's `lef write`, CLASS BLOCK). The blocks sit in one row, left to right: khot_startup, khot_core, khot_timing, khot_comp and the six inverters between tap cells. Their ports reach met3 trunks above the row through met4 columns, and the macro's pins are met3 bars that enter at the left edge, near the top.
+
+| Pin | Direction | Function |
+|---|---|---|
+| vdda | power | analog supply, 1.1 to 1.5 V |
+| vddd | power | supply of the six interface inverters, the logic's supply |
+| vss | ground | common ground; the core's resistor returns join it inside |
+| enable | in | from the logic; high runs the analog blocks |
+| sel_in | in | from the control's sel: low selects the CTAT current, high the PTAT current |
+| run_in | in | from the control's run: low holds the ramp in reset |
+| osc_out | out | one pulse per oscillator period, to the control |
+
+The macro is 527.9 x 374.4 um (197,645 um2). `signoff run signoff/khot_analog.toml` (through `make signoff`) passes DRC in Magic's full rules and the KLayout deck, LVS against circuits/khot_analog.spice (133 devices after netgen merges parallel units, 66 nets), extraction (4,241 fF of wiring) and the LEF check, and simulates the macro alone from its extraction: the CTAT period is 4.77, 3.60 and 6.33 us and the PTAT period 4.16, 4.24 and 3.10 us at tt, ss_cold and ff_hot, with sel and run driven through the logic pins (the project's rows: CTAT period at most 9 us, PTAT period at least 1.5 us). A planted fault that crosses the iptat and ictat straps fails its LVS.
+
+![Floor plan of khot_analog](plots/khot_analog_layout.png)
 
 ## Conversion sequence
 
@@ -44,54 +63,71 @@ Every wait for an oscillator edge is bounded by the 12-bit clock counter. A coun
 
 ## Characteristics
 
-Every figure below comes from one run of `signoff run signoff/khotsense.toml` (through `make signoff`) on the present design, and each row names its source. "Extracted" means the drawn khot_core and khot_startup from their extracted layouts (capacitance only) with the comparator and timing block from their schematics. "Model" means khotsense/model.py on its own block simulations of that run, which hold the same extracted cells. The corners are tt (tt, 1.2 V, 27 degC), ss_cold (ss, 1.1 V, 0 degC, res and cap low) and ff_hot (ff, 1.5 V, 70 degC, res and cap high). The model and the residual take every corner's process and passives at 1.2 V. Each limit is the specification's unless the row is marked as the project's own.
+Every figure below comes from one run of `signoff run signoff/khotsense.toml` (through `make signoff`, 2026-12-22) on the present design, unless the row names another run, and each row names its source. "Extracted" means all four analog blocks (khot_core, khot_startup, khot_comp and khot_timing) from their extracted layouts (capacitance only), with the kit inverters of the logic interface from the kit's netlist. "Model" means khotsense/model.py on its own block simulations of that run, which hold the same extracted cells. The corners are tt (tt, 1.2 V, 27 degC), ss_cold (ss, 1.1 V, 0 degC, res and cap low) and ff_hot (ff, 1.5 V, 70 degC, res and cap high). The model and the residual take every corner's process and passives at 1.2 V. Each limit is the specification's unless the row is marked as the project's own.
 
 ### Temperature error
 
 | Figure | Condition | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|
-| error after the two-point trim at 10 and 60 degC, with quantization of the reading and of both trim readings, largest of mean + 3 sigma over 0 to 70 degC (degC) | W = 256, 1.2 V, 1,000 dies | at most 3.0 | 0.99 | 1.12 | 0.96 | model |
-| error after a one-point trim at 30 degC, the same (degC) | W = 256, 1.2 V, 1,000 dies | at most 3.0 (stretch) | 1.82 | 1.80 | 1.97 | model |
-| error before trim, against the nominal die's curve (degC) | W = 256, 1.2 V, 1,000 dies | | 13.8 | 14.8 | 12.8 | model |
+| error after the two-point trim at 10 and 60 degC, with quantization of the reading and of both trim readings, largest of mean + 3 sigma over 0 to 70 degC (degC) | W = 256, 1.2 V, 1,000 dies | at most 3.0 | 1.74 | 1.90 | 1.04 | model |
+| error after a one-point trim at 30 degC on the stored typical curve, the same (degC) | W = 256, 1.2 V, 1,000 dies | at most 3.0 (stretch) | 2.78 | 5.63 (missed) | 8.86 (missed) | model |
+| the same for the nominal die alone (degC) | W = 256, 1.2 V | | 2.17 | 4.78 | 8.09 | model |
+| error after a one-point trim at 30 degC on the same corner's own nominal curve, which a production test cannot know (degC) | W = 256, 1.2 V, 1,000 dies | | 2.78 | 3.02 | 1.85 | model |
+| error before trim, against the stored typical curve (degC) | W = 256, 1.2 V, 1,000 dies | | 13.0 | 24.9 | 30.3 | model |
 | residual of the two-point fit over 0 to 70 degC, before quantization (degC) | 1.2 V, DC, outputs at mid-swing | at most 2.0 | 0.51 | 0.40 | 0.63 | extracted |
-| the same over 30 mismatch samples, the project's own (degC) | tt, 1.2 V | at most 2.0 | 0.43 to 0.61 | | | extracted |
+| the same over 30 mismatch samples, the project's own (degC) | tt, 1.2 V | at most 2.0 | 0.46 to 0.58 | | | extracted |
 | resolution, one LSB as temperature, worst over 0 to 70 degC (degC/LSB) | W = 256 | at most 0.8 | 0.53 | 0.62 | 0.45 | extracted |
-| the same over 30 mismatch samples, the project's own (degC/LSB) | tt | at most 0.8 | 0.50 to 0.55 | | | extracted |
+| the same over 30 mismatch samples, the project's own (degC/LSB) | tt | at most 0.8 | 0.51 to 0.55 | | | extracted |
 | ratio shift from 1.1 to 1.5 V, as temperature (degC) | tt, DC | at most 3.0 | 0.85 | | | extracted |
-| spread of IPTAT/ICTAT, sigma/mean over 30 mismatch samples, the project's own stretch row | 27 degC | at most 0.02 (stretch) | 0.030 (missed) | | | extracted |
+| spread of IPTAT/ICTAT, sigma/mean over 30 mismatch samples, the project's own stretch row | 27 degC | at most 0.02 (stretch) | 0.029 (missed) | | | extracted |
 
-The error after trim comes from the quantization of the three conversions (the reading and the two trim readings) and from the fit residual. The same model, rerun outside CI on the simulations of the sign-off run at tt with its terms removed one at a time, gave 0.59 degC without quantization, 0.48 degC with neither quantization nor mismatch, and 0.99 degC without jitter. The jitter estimate of 105 to 211 ppm rms of a count window is under 0.1 LSB at W = 256. Before trim the spread of the ratio (3.0%, almost all of it a gain) reads as about 13 degC at 3 sigma, so every part needs its trim.
+The error after the two-point trim comes from the quantization of the three conversions (the reading and the two trim readings), from the fit residual and from the oscillator's dead time, which moves with temperature and adds to the curvature (the model takes the dead time at 0, 35 and 70 degC from its oscillator decks). The model was not rerun with its terms removed one at a time on this design. The jitter estimate of 78 to 137 ppm rms of a count window is under 0.1 LSB at W = 256. Before trim the spread of the ratio (2.9%, almost all of it a gain) and the process spread between the corners read as 13 to 30 degC at 3 sigma, so every part needs its trim.
+
+The one-point trim stores one typical curve for every die (tables/typical_curve.csv, the nominal die at tt, written by `make typical-curve`), as a production trim must. Its figure is the stretch row of the specification. Within the typical corner it is 2.78 degC; at ss_cold and ff_hot the corners' curves differ from the stored one mainly in b/a, which one reading cannot tell from a gain, and the nominal die alone errs 4.78 and 8.09 degC. The figure on each corner's own curve is printed for comparison only. A process monitor read through the same counter is the planned remedy.
 
 ### Conversion
 
 | Figure | Condition | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|
-| code against 32 x IPTAT/ICTAT of the converting core, each current averaged over its own phase (LSB) | W = 32 | -2 to 2 | -1.25 (n = 36) | -0.21 (n = 27) | -0.37 (n = 65) | extracted |
-| the same over 5 mismatch samples, the project's own (LSB) | W = 32, tt | -2 to 2 | -0.96 to -0.46 | | | extracted |
-| model code less transistor code (LSB) | W = 32, tt | -1 to 1 | +0.21 (model 36.21, transistors 36) | | | model and extracted |
-| conversion time, start to done (ms) | W = 32 | at most 0.6 | 0.358 | 0.262 | 0.477 | extracted |
-| the same over 5 mismatch samples, the project's own (ms) | W = 32, ff_hot | at most 0.6 | | | 0.419 to 0.566 | extracted |
-| code at 27 degC, mean over clock phases | W = 256, 1.2 V, nominal die | | 294 | 263 | 333 | model |
-| oscillator reset time, CTAT / PTAT phase (ns) | at the corner's temperature, 1.2 V | | 11.6 / 11.6 | 10.6 / 10.4 | 14.7 / 15.3 | model's oscillator deck, extracted core |
-| ramp peak above the threshold, CTAT / PTAT phase (mV) | the same | | 0.91 / 0.74 | 2.10 / 1.73 | 0.55 / 0.19 | model's oscillator deck, extracted core |
-| jitter estimate of a count window, CTAT / PTAT (ppm rms) | W = 256, .noise | | 130 / 144 | 105 / 144 | 211 / 161 | model (an estimate from .noise) |
+| code against 32 x IPTAT/ICTAT of the converting core, each current averaged over its own phase (LSB) | W = 32 | -2 to 2 | -1.25 (n = 36) | -0.17 (n = 27) | -0.49 (n = 65) | extracted |
+| the same over 5 mismatch samples, the project's own (LSB) | W = 32, tt | -2 to 2 | -1.80 to -0.52 | | | extracted |
+| model code less transistor code (LSB) | W = 32, tt | -1 to 1 | 0.00 (model 36, transistors 36) | | | model and extracted |
+| conversion time, start to done (ms) | W = 32 | at most 0.6 | 0.306 | 0.232 | 0.404 | extracted |
+| the same over 5 mismatch samples, the project's own (ms) | W = 32, ff_hot | at most 0.6 | | | 0.384 to 0.421 | extracted |
+| the same at 3 sigma over 30 mismatch samples, from each die's oscillating periods through the control's sequence, the project's own (ms) | W = 32, ff_hot | at most 0.6 | | | 0.400 mean, 0.425 at +3 sigma | extracted |
+| code at 27 degC, mean over clock phases | W = 256, 1.2 V, nominal die | | 293 | 263 | 334 | model |
+| jitter estimate of a count window, CTAT / PTAT (ppm rms) | W = 256, .noise | | 93 / 120 | 78 / 124 | 137 / 117 | model (an estimate from .noise) |
 
-The code error of a conversion includes the truncation of the count, which alone lies between 0 and -1 LSB. A 256-period conversion takes about 7.8 times as long as a 32-period one (514 against 66 oscillator periods), about 2.8 ms at tt and 3.7 ms at ff_hot. These two figures are scaled from the 32-period conversion times, not simulated.
+The code error of a conversion includes the truncation of the count, which alone lies between 0 and -1 LSB. A 256-period conversion takes about 7.8 times as long as a 32-period one (514 against 66 oscillator periods), about 2.4 ms at tt and 3.2 ms at ff_hot. These two figures are scaled from the 32-period conversion times, not simulated. The conversion time at 3 sigma comes from the headroom bench, which runs the whole analog circuit with each die's mismatch (core and comparator) for a few periods of each phase and adds the control's sequence: 65 CTAT periods, one PTAT period and 14 clocks. On the nominal die at ff_hot it gives 0.399 ms against 0.4005 ms from a whole conversion (headroom and convert benches, ff_hot, every analog block extracted).
+
+### Oscillator
+
+| Figure | Condition | Limit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|---|
+| comparator offset, sigma of the rising trip over 30 mismatch samples, the project's own (mV) | every corner | at most 6 | 3.49 | 3.56 | 3.41 | extracted |
+| trip of the nominal comparator against the threshold, the project's own (mV) | every corner | -5 to 5 | -1.04 | -1.81 | +0.24 | extracted |
+| dead time, from the ramp crossing the threshold (or its peak, where the comparator trips below it) to the end of the reset, CTAT / PTAT, the project's own rows of the timing block (% of the period) | timing block and comparator with the core's currents as sources | at most 1 | 1.11 / 1.37 (missed) | 3.67 / 3.58 (missed) | 0.50 / 1.18 (missed) | extracted, `signoff run signoff/khot_timing.toml` |
+| the same in ns | the same | | 44 / 46 | 107 / 116 | 28 / 32 | extracted, the same run |
+| dead time, CTAT / PTAT (ns) | at the corner's temperature, 1.2 V, real core | | 43 / 45 | 48 / 46 | 43 / 46 | model's oscillator deck, extracted |
+| comparator trip against the threshold while oscillating, CTAT / PTAT (mV) | the same | | -1.8 / -0.6 | +6.5 / +0.7 | -2.4 / -5.0 | model's oscillator deck, extracted |
+HEADROOM_ROWS
+
+The dead time adds to both periods and moves the count by about N (td/Tctat - td/Tptat). The drawn comparator's wiring roughly doubled the lag that its schematic had; the second stage now sits in the lower band with its nets on the lowest channel tracks, and the feed-forward capacitor is 32 um a side. At tt and ff_hot the dead time is 28 to 46 ns, and at ss_cold, where the ramp is five times steeper, the first stage needs about 100 ns to move. The two rows stay missed after three recorded attempts (the design note on the comparator's delay from its drawn wiring); the code rows above carry the effect and hold.
 
 ### Supply, start-up and power
 
 | Figure | Condition | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|
-| analog supply power during a conversion (uW) | 1.2 V, 27 degC | at most 3 (stretch 2) | 1.46 | | | extracted |
-| start-up, both loops settled and the start-up released, from the start of a 100 us supply ramp (us) | every corner | at most 200 | 133.4 | 155.9 | 137.0 | extracted |
-| the same over 30 mismatch samples (us) | ss_cold | at most 200 | | 149.2 to 160.0 | | extracted |
-| restart after enable on a steady supply, the project's own (us) | every corner | at most 200 | 42.8 | 55.1 | 64.6 | extracted |
+| analog supply power during a conversion (uW) | 1.2 V, 27 degC | at most 3 (stretch 2) | 1.57 | | | extracted |
+| start-up, both loops settled and the start-up released, from the start of a 100 us supply ramp (us) | every corner | at most 200 | 133.4 | 156.0 | 137.0 | extracted |
+| the same over 30 mismatch samples (us) | ss_cold | at most 200 | | 148.9 to 160.1 | | extracted |
+| restart after enable on a steady supply, the project's own (us) | every corner | at most 200 | 42.8 | 55.1 | 64.7 | extracted |
 | released start-up current as a share of IPTAT (%) | worse of ramp and restart | at most 1 | 0.157 | 0.123 | 0.219 | extracted |
-| the same over 30 mismatch samples, the project's own (%) | ss_cold | at most 1 | | 0.111 to 0.135 | | extracted |
+| the same over 30 mismatch samples, the project's own (%) | ss_cold | at most 1 | | 0.111 to 0.137 | | extracted |
 | loop overshoot after a current step, PTAT / CTAT (%) | every corner | at most 20 | 0.0 / 0.0 | 0.0 / 0.0 | 0.0 / 0.0 | extracted |
-| analog current with enable low, the project's own (nA) | every corner | at most 10 | 0.13 | 0.10 | 2.70 | extracted |
+| analog current with enable low, the project's own (nA) | every corner | at most 10 | 0.14 | 0.10 | 2.91 | extracted |
 
-The specification judges power at tt alone. The settle wait of 256 clocks covers the restart at every corner.
+The specification judges power at tt alone; the convert bench gives 1.64 uW at ss_cold and 2.03 uW at ff_hot. The settle wait of 256 clocks covers the restart at every corner.
 
 ### Control
 
@@ -111,19 +147,21 @@ The code of one die follows 1/N = a/T + b closely, with T in kelvin, because ICT
 
     python3 -m khotsense.trim --point 10:N10 --point 60:N60 CODE [CODE ...]
 
-Readings and codes may be decimals. The command stops with a message and a non-zero status on a missing or garbled reading, on two readings at one temperature, and on a code that gives no temperature. With a single point at 30 degC it does the one-point trim, which scales a and b of a nominal curve (given as `--nominal A B`, in code units) by the one factor that puts the curve through the reading.
+Readings and codes may be decimals. The command stops with a message and a non-zero status on a missing or garbled reading, on two readings at one temperature, and on a code that gives no temperature. With a single point at 30 degC it does the one-point trim, which scales a and b of a stored typical curve by the one factor that puts the curve through the reading. The curve is the table that production stores for every die (`--curve tables/typical_curve.csv`, the nominal die's code at each degree at tt), or its a and b given as `--nominal A B` in code units:
+
+    python3 -m khotsense.trim --point 30:N30 --curve tables/typical_curve.csv CODE [CODE ...]
 
 ## Model
 
-khotsense/model.py is the model of the sensor at one corner. The model bench simulates its blocks at that corner through the sign-off's own models and netlists, with the drawn core and start-up from their extraction:
+khotsense/model.py is the model of the sensor at one corner. The model bench simulates its blocks at that corner through the sign-off's own models and netlists, with all four drawn analog blocks from their extraction:
 
 - the core over 0 to 70 degC at DC with its outputs held at the oscillator's mid-swing, once at nominal and once for each of 30 fixed mismatch seeds. The ratio of each seed, against the nominal one, is fitted as a gain and a slope in temperature, and the 1,000 dies are drawn from the spread of those two numbers (fixed seed). Mirror, loop and resistor mismatch all come from these samples. The fit leaves under 0.15% of the ratio unexplained at any corner.
-- the oscillator with the real core at 0, 35 and 70 degC, giving the ramp time and the reset time of each phase. The ramp time scales with the current ratio and the reset time does not, which is how the reset time and the phase difference of the comparator's trip reach the code.
+- the oscillator with the real core at 0, 35 and 70 degC, giving the ramp time and the dead time of each phase. The ramp time scales with the current ratio and the dead time does not, which is how the dead time and the phase difference of the comparator's trip reach the code.
 - the output current noise of the core and the input noise of the comparator's first stage at the corner's temperature (.noise). ngspice has no periodic noise analysis, so the jitter is an estimate: the current noise averaged over each count window, and the comparator noise from the period's frequency up to half the inverse of the reset time, added over the periods of the window. Flicker noise below 1 Hz and the reset noise of the timing capacitor are left out.
 
 Each die is then converted through the control's sequence with a uniform clock phase at the first edge of each phase: M = ceil(W Tctat/Tclk - phase), N = floor((M + phase')/(Tptat/Tclk)). The trim readings at 10 and 60 degC (or 30 degC) are conversions of their own, so they carry their own quantization and jitter. The figure is the largest of |mean| + 3 sigma of the error over the dies, taken at each degree from 0 to 70 degC.
 
-The one-point trim uses the nominal die of the same corner as its curve. A production trim would use one nominal curve for every lot, so the process spread between corners, which the model does not draw, would add to its figure.
+The one-point trim scales the stored typical curve, the same table at every corner, and that is the figure of the stretch row. The model does not draw process within a corner; each corner is judged on its own nominal process with mismatch. It also prints the one-point figure on the corner's own nominal curve and the error of the nominal die alone, for comparison.
 
 ## Plots
 
@@ -137,4 +175,12 @@ Mean and 3 sigma of the model's error after the two-point and the one-point trim
 
 ![Layout of khot_core](plots/khot_core_layout.png)
 
-khot_core, 186.9 x 146.9 um: the 37 mirror units in one common-centroid array inside a ring of dummies, the beta multiplier's 2 and 24 units in a common-centroid array with dummies beside the CTAT sensor and follower units, and the 10 PTAT and 40 CTAT res_high_po segments interdigitated in one array. `make layout-plot` remakes it with scripts/plot_layout.py.
+khot_core, 192.9 x 146.9 um: the 37 mirror units in one common-centroid array inside a ring of dummies, the beta multiplier's 2 and 24 units in a common-centroid array with dummies beside the CTAT sensor and follower units, and the 10 PTAT and 40 CTAT res_high_po segments interdigitated in one array. `make layout-plot` remakes it with scripts/plot_layout.py.
+
+![Layout of khot_comp](plots/khot_comp_layout.png)
+
+khot_comp, 84.4 x 62.2 um: the input pair (two 10/1 um units a side) and the NMOS load (two 2/2.5 um units a side), each common-centroid with a dummy at each row end, the bias units, the second stage, gate and driver beside the small nfets in the lower band, and the 32 x 32 um feed-forward capacitor under the load.
+
+![Layout of khot_timing](plots/khot_timing_layout.png)
+
+khot_timing, 94.9 x 327.5 um: the threshold resistor's segments in one array with end dummies, the timing capacitor with its ramp plate away from the switching lines, and the two steering paths into the ramp drawn alike. `make layout-plot` remakes these plots.
