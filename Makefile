@@ -66,7 +66,7 @@ plots: build
 .PHONY: crossings
 
 CROSSINGS := build/crossings
-CROSSINGS_JOBS ?= 3
+CROSSINGS_JOBS ?= 6
 
 # signoff sim exits non-zero on a missed row as well as on a crash, so its status is left to the report,
 # which fails on any figure that a crash left out

@@ -87,11 +87,11 @@ print current_error_pct ctat_error_pct ptat_error_pct vh_mv vh_dc_mv over_ctat_m
 
 * conversion time with the 32-period window through the control's sequence (1 us clock):
 * the warm ctat period and 32 counted ones, the warm ptat period after run has been low for 4 clocks,
-* the ptat count over the clocks of the 32 ctat periods, and about 10 clocks of synchronisers and handshakes;
-* 14 us in all, which puts the nominal die at ff_hot within 1 us of its whole-circuit conversion
+* the ptat count over the clocks of the 32 ctat periods, and the clocks of the synchronisers and handshakes;
+* that fixed part, 18 us, puts the nominal die at ff_hot within 1 us of its whole-circuit conversion (0.4005 ms)
 let t_ctat = (tran1.tc3 - tran1.tc1)/2
 let t_ptat = (tran1.tp3 - tran1.tp1)/2
-let conversion_est_ms = 1e3*((2*32 + 1)*t_ctat + t_ptat + 14e-6)
+let conversion_est_ms = 1e3*((2*32 + 1)*t_ctat + t_ptat + 18e-6)
 let t_ctat_us = 1e6*t_ctat
 let t_ptat_us = 1e6*t_ptat
 print conversion_est_ms t_ctat_us t_ptat_us

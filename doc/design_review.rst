@@ -273,7 +273,7 @@ seeds, and the model's nominal curves at each corner.
        lag that they add taken back in the first stage: 3.4 to 3.6 mV sigma
        over 30 samples at each corner (extracted comparator). The heavier
        ramp load is offset by a 21 by 21 um timing capacitor. The conversion
-       time at ff_hot over 30 mismatch samples is 0.400 ms mean and 0.425 ms
+       time at ff_hot over 30 mismatch samples is 0.404 ms mean and 0.429 ms
        at 3 sigma.
      - comp_offset and comp_trip in signoff/khotsense.toml, the offset row
        of signoff/khot_comp.toml, and conversion_time_3sigma (the headroom

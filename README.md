@@ -33,7 +33,7 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the design, the ports
 | agreement, model code less transistor code, W = 32 (LSB) | -1 to 1 | 0.00 | | | model and extracted |
 | function, code against 32 x IPTAT/ICTAT of the converting core (LSB) | -2 to 2 | -1.25 | -0.17 | -0.49 | extracted |
 | conversion time, W = 32 (ms) | at most 0.6 | 0.306 | 0.232 | 0.404 | extracted |
-| the same at 3 sigma over 30 mismatch samples, the project's own (ms) | at most 0.6 | | | 0.425 | extracted |
+| the same at 3 sigma over 30 mismatch samples, the project's own (ms) | at most 0.6 | | | 0.429 | extracted |
 | analog power during conversion (uW) | at most 3 (stretch 2) | 1.57 | | | extracted |
 | residual of the two-point fit, before quantization (degC) | at most 2.0 | 0.51 | 0.40 | 0.63 | extracted |
 | resolution, W = 256 (degC/LSB) | at most 0.8 | 0.53 | 0.62 | 0.45 | extracted |
@@ -44,7 +44,7 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the design, the ports
 
 Every row of the specification is met except its two stretch rows: the one-point trim on one stored typical curve (5.63 and 8.86 degC at ss_cold and ff_hot, because the corners' curves differ from the typical one in b/a, which one reading cannot tell from a gain; a process monitor is the planned remedy) and the project's stretch row on the spread of IPTAT/ICTAT (0.029 against 0.02; the design note on the ratio spread's sizing). Two rows of the project's own miss and stay on signoff/pending, which CI prints after every run: the dead time of each phase, which the timing block's sign-off holds to 1% of the period. With the drawn comparator it is 1.1 to 1.4% at tt, 0.5 to 1.2% at ff_hot and 3.6 to 3.7% at ss_cold (`signoff run signoff/khot_timing.toml`), after three recorded attempts (the design note on the comparator's delay from its drawn wiring); the code rows above carry its effect and hold.
 
-The benches were also run at ten crossings of the ranges that the locked corners do not cover. `make crossings` runs them outside CI and writes doc/crossings.md; CROSSINGS_SUMMARY
+The benches were also run at ten crossings of the ranges that the locked corners do not cover. `make crossings` runs them outside CI and writes doc/crossings.md. Its last run (2026-12-22, on commit 83446e9, every analog block extracted) met every row of the specification at every crossing that runs its bench. The project's headroom rows, which are set at ss_cold, missed at three crossings: the oscillating current fell 0.34 to 0.36% below the DC one at ff, 1.1 V, 70 degC with res and cap high, at ff, 1.5 V, 70 degC with res and cap low and at fs, 1.2 V, 27 degC (against 0.3%), and at ff, 1.5 V, 70 degC with res and cap low the current held at VH + 60 mV fell 3.6% (against 2%). Their cause has not been analysed; they are listed on signoff/pending, with the headroom bench's top-drop figures at ff_hot, which are not a row there.
 
 ## Layout
 
@@ -106,4 +106,4 @@ One command builds everything, runs the unit tests, runs `signoff run` on each c
 
     make check
 
-CI runs `.ci/run`, which installs the system packages and then calls `make check`. CI_DURATION In `make signoff` (18 minutes on this machine's 8 cores, 2026-12-22) the sign-off of khotsense takes 15 minutes: 12 for its rows and 3 for its planted faults. Its rows spend about 95 CPU-minutes: the whole-circuit conversions 40 (13 runs of up to 4 minutes, at ff_hot the longest, each ending when done rises), the headroom bench 31 (30 mismatch samples at ss_cold and 30 at ff_hot), the model 8 (three corners of about 3 minutes, beside 30 core samples each) and the control's flow and the agreement run 3 each. The four layout configurations take under a minute each. Outside CI, `make crossings` runs the benches at the crossings of the ranges (about 6 minutes on 8 cores), `make plots` and `make layout-plot` remake the plots, `python3 -m khotsense.trim` reads codes after a trim (see the datasheet), and `make block-NAME CORNER=tt` runs one block bench.
+CI runs `.ci/run`, which installs the system packages and then calls `make check`. On this machine's 8 cores `make signoff` took 18 minutes (work tree, 2026-12-22), within CI's aim of 30 minutes; CI adds the package installation and the unit tests, about a minute each. In that run the sign-off of khotsense takes 15 minutes: 12 for its rows and 3 for its planted faults. Its rows spend about 95 CPU-minutes: the whole-circuit conversions 40 (13 runs of up to 4 minutes, at ff_hot the longest, each ending when done rises), the headroom bench 31 (30 mismatch samples at ss_cold and 30 at ff_hot), the model 8 (three corners of about 3 minutes, beside 30 core samples each) and the control's flow and the agreement run 3 each. The four layout configurations take under a minute each. Outside CI, `make crossings` runs the benches at the crossings of the ranges (about 6 minutes on 8 cores), `make plots` and `make layout-plot` remake the plots, `python3 -m khotsense.trim` reads codes after a trim (see the datasheet), and `make block-NAME CORNER=tt` runs one block bench.

@@ -94,11 +94,11 @@ The one-point trim stores one typical curve for every die (tables/typical_curve.
 | model code less transistor code (LSB) | W = 32, tt | -1 to 1 | 0.00 (model 36, transistors 36) | | | model and extracted |
 | conversion time, start to done (ms) | W = 32 | at most 0.6 | 0.306 | 0.232 | 0.404 | extracted |
 | the same over 5 mismatch samples, the project's own (ms) | W = 32, ff_hot | at most 0.6 | | | 0.384 to 0.421 | extracted |
-| the same at 3 sigma over 30 mismatch samples, from each die's oscillating periods through the control's sequence, the project's own (ms) | W = 32, ff_hot | at most 0.6 | | | 0.400 mean, 0.425 at +3 sigma | extracted |
+| the same at 3 sigma over 30 mismatch samples, from each die's oscillating periods through the control's sequence, the project's own (ms) | W = 32, ff_hot | at most 0.6 | | | 0.404 mean, 0.429 at +3 sigma | extracted, `signoff sim signoff/khotsense.toml headroom --corner ff_hot --samples 30` on the present bench |
 | code at 27 degC, mean over clock phases | W = 256, 1.2 V, nominal die | | 293 | 263 | 334 | model |
 | jitter estimate of a count window, CTAT / PTAT (ppm rms) | W = 256, .noise | | 93 / 120 | 78 / 124 | 137 / 117 | model (an estimate from .noise) |
 
-The code error of a conversion includes the truncation of the count, which alone lies between 0 and -1 LSB. A 256-period conversion takes about 7.8 times as long as a 32-period one (514 against 66 oscillator periods), about 2.4 ms at tt and 3.2 ms at ff_hot. These two figures are scaled from the 32-period conversion times, not simulated. The conversion time at 3 sigma comes from the headroom bench, which runs the whole analog circuit with each die's mismatch (core and comparator) for a few periods of each phase and adds the control's sequence: 65 CTAT periods, one PTAT period and 14 clocks. On the nominal die at ff_hot it gives 0.399 ms against 0.4005 ms from a whole conversion (headroom and convert benches, ff_hot, every analog block extracted).
+The code error of a conversion includes the truncation of the count, which alone lies between 0 and -1 LSB. A 256-period conversion takes about 7.8 times as long as a 32-period one (514 against 66 oscillator periods), about 2.4 ms at tt and 3.2 ms at ff_hot. These two figures are scaled from the 32-period conversion times, not simulated. The conversion time at 3 sigma comes from the headroom bench, which runs the whole analog circuit with each die's mismatch (core and comparator) for a few periods of each phase and adds the control's sequence: 65 CTAT periods, one PTAT period and a fixed 18 us of synchronisers and handshakes, which is set so that the nominal die at ff_hot gives 0.400 ms against 0.4005 ms from its whole conversion (headroom and convert benches, ff_hot, every analog block extracted).
 
 ### Oscillator
 
@@ -110,7 +110,8 @@ The code error of a conversion includes the truncation of the count, which alone
 | the same in ns | the same | | 44 / 46 | 107 / 116 | 28 / 32 | extracted, the same run |
 | dead time, CTAT / PTAT (ns) | at the corner's temperature, 1.2 V, real core | | 43 / 45 | 48 / 46 | 43 / 46 | model's oscillator deck, extracted |
 | comparator trip against the threshold while oscillating, CTAT / PTAT (mV) | the same | | -1.8 / -0.6 | +6.5 / +0.7 | -2.4 / -5.0 | model's oscillator deck, extracted |
-HEADROOM_ROWS
+| mean output current of the worse phase while oscillating, against the same die's DC current at VH/2, the project's own (%) | ss_cold, 30 mismatch samples | at most 0.3 | | 0.097 to 0.250 | | extracted, `signoff sim signoff/khotsense.toml headroom --corner ss_cold --samples 30` on the present bench |
+| drop of the worse output current held at VH + 60 mV against VH/2, the project's own (%) | the same | at most 2 | | 1.35 to 1.44 | | extracted, the same run |
 
 The dead time adds to both periods and moves the count by about N (td/Tctat - td/Tptat). The drawn comparator's wiring roughly doubled the lag that its schematic had; the second stage now sits in the lower band with its nets on the lowest channel tracks, and the feed-forward capacitor is 32 um a side. At tt and ff_hot the dead time is 28 to 46 ns, and at ss_cold, where the ramp is five times steeper, the first stage needs about 100 ns to move. The two rows stay missed after three recorded attempts (the design note on the comparator's delay from its drawn wiring); the code rows above carry the effect and hold.
 
@@ -171,7 +172,7 @@ N = 256 x IPTAT/ICTAT of the sensing core over 0 to 70 degC at 1.2 V at each cor
 
 ![Error after trim](plots/trim_error.png)
 
-Mean and 3 sigma of the model's error after the two-point and the one-point trim over 0 to 70 degC at each corner, 1,000 dies at 1.2 V with the 256-period window. `make plots` remakes it with scripts/plot_trim.py from the model bench.
+Mean and 3 sigma of the model's error after the two-point trim and after the one-point trim on the stored typical curve, over 0 to 70 degC at each corner, 1,000 dies at 1.2 V with the 256-period window, all four analog blocks extracted. `make plots` remakes it with scripts/plot_trim.py from the model bench.
 
 ![Layout of khot_core](plots/khot_core_layout.png)
 
