@@ -478,7 +478,7 @@ def lower_band(top, blocks):
     return pins, origins
 
 
-def upper_band(top, blocks, pins, ports, loose=(), quiet=(), shield="vss", probes=(), pitch=TRACK_PITCH, lowest=()):
+def upper_band(top, blocks, pins, ports, loose=(), quiet=(), shield="vss", probes=(), lowest=()):
     """blocks left to right over the channel that joins their pins to those below"""
     placed, x = [], 0.0
     for block in blocks:
@@ -486,12 +486,12 @@ def upper_band(top, blocks, pins, ports, loose=(), quiet=(), shield="vss", probe
         x += block.width + BLOCK_SPACE
     for x, block in placed:
         pins = pins + [(net, snap(x + px), width, "above", "m2") for net, px, width in block.pins]
-    height = channel(top, pins, 0.0, ports, loose, quiet, shield, probes, pitch, lowest)
+    height = channel(top, pins, 0.0, ports, loose, quiet, shield, probes, lowest)
     for x, block in placed:
         top.cell.add(gdstk.Reference(block.sheet.cell, (snap(x), snap(height))))
 
 
-def channel(sheet, pins, bottom, ports, loose=(), quiet=(), shield="vss", probes=(), pitch=TRACK_PITCH, lowest=()):
+def channel(sheet, pins, bottom, ports, loose=(), quiet=(), shield="vss", probes=(), lowest=()):
     """met3 buses between the lower band (pins from below) and the upper band; returns its height.
     Loose ports, which no device uses, get a labelled bus of their own. Quiet nets share the
     lowest track in met2, under a met3 plate on the shield net. Probed inner nets get a label
@@ -540,8 +540,8 @@ def channel(sheet, pins, bottom, ports, loose=(), quiet=(), shield="vss", probes
         tracks += [[], list(quiet)]
 
     # pins from below climb in met4, so they never meet the met2 coming down
-    height = len(tracks) * pitch + 3.0
-    levels = [bottom + height - 1.0 - (index + 0.5) * pitch for index in range(len(tracks))]
+    height = len(tracks) * TRACK_PITCH + 3.0
+    levels = [bottom + height - 1.0 - (index + 0.5) * TRACK_PITCH for index in range(len(tracks))]
     level = {net: levels[index] for index, track in enumerate(tracks) for net in track}
     for net, (low, high) in spans.items():
         y = level[net]

@@ -79,8 +79,9 @@ def draw(library, top, ports, devices):
     fast_dd = mos_block(library, "fast_dd", [[named[name] for name in FAST_DD]], "vdd", up=True, tracks=False)
 
     # nfets below the channel with the feed-forward cap under them, pfets above
-    pins, origins = lower_band(top, [load, small, fast_sw, fast_dd])
-    depth = max(block.height for block in (load, small))
+    lower = [load, small, fast_sw, fast_dd]
+    pins, origins = lower_band(top, lower)
+    depth = max(block.height for block in lower)
     cap = named[CAP]
     feed_forward(top, cap, 1.0, -depth - 3.0 - cap.l, pins)
     upper_band(top, [pair, bias, supply], pins, ports, lowest=FAST_NETS)
