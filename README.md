@@ -44,7 +44,7 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the design, the ports
 
 Every row of the specification is met except its two stretch rows: the one-point trim on one stored typical curve (5.63 and 8.86 degC at ss_cold and ff_hot, because the corners' curves differ from the typical one in b/a, which one reading cannot tell from a gain; a process monitor is the planned remedy) and the project's stretch row on the spread of IPTAT/ICTAT (0.029 against 0.02; the design note on the ratio spread's sizing). Two rows of the project's own miss and stay on signoff/pending, which CI prints after every run: the dead time of each phase, which the timing block's sign-off holds to 1% of the period. With the drawn comparator it is 1.1 to 1.4% at tt, 0.5 to 1.2% at ff_hot and 3.6 to 3.7% at ss_cold (`signoff run signoff/khot_timing.toml`), after three recorded attempts (the design note on the comparator's delay from its drawn wiring); the code rows above carry its effect and hold.
 
-The benches were also run at ten crossings of the ranges that the locked corners do not cover. `make crossings` runs them outside CI and writes doc/crossings.md. Its last run (2026-12-22, on commit 53f38e6, every analog block extracted) met every row of the specification at every crossing that runs its bench. The project's headroom rows, which are set at ss_cold, missed at three crossings: the oscillating current fell 0.34 to 0.36% below the DC one at ff, 1.1 V, 70 degC with res and cap high, at ff, 1.5 V, 70 degC with res and cap low and at fs, 1.2 V, 27 degC (against 0.3%), and at ff, 1.5 V, 70 degC with res and cap low the current held at VH + 60 mV fell 3.6% (against 2%). Their cause has not been analysed, and they are listed on signoff/pending. The headroom bench, run at ff_hot for the conversion time over 30 samples, also prints top drops above 2% on 9 dies (up to 83%), which no row judges there and whose cause was not found.
+The benches were also run at ten crossings of the ranges that the locked corners do not cover. `make crossings` runs them outside CI and writes doc/crossings.md. Its last run (2026-12-22, on commit 83e524b, every analog block extracted) met every row of the specification at every crossing that runs its bench. The project's headroom rows, which are set at ss_cold, missed at three crossings: the oscillating current fell 0.34 to 0.36% below the DC one at ff, 1.1 V, 70 degC with res and cap high, at ff, 1.5 V, 70 degC with res and cap low and at fs, 1.2 V, 27 degC (against 0.3%), and at ff, 1.5 V, 70 degC with res and cap low the current held at VH + 60 mV fell 3.6% (against 2%). Their cause has not been analysed, and they are listed on signoff/pending. The headroom bench, run at ff_hot for the conversion time over 30 samples, also prints top drops above 2% on 9 dies (up to 83%), which no row judges there and whose cause was not found.
 
 ## Layout
 
