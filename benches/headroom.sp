@@ -20,9 +20,12 @@ vsel sel_source 0 pwl(0 0 {t_phase} 0 {t_phase+2n} {vdd})
 vrun run_source 0 pwl(0 0 2u 0 {2u+2n} {vdd} {t_phase} {vdd} {t_phase+2n} 0 {t_phase+2u} 0 {t_phase+2u+2n} {vdd})
 rsel sel_source sel_in 10k
 rrun run_source run_in 10k
+vmon mon_source 0 0
+rmon mon_source mon_in 10k
 
 * the sensor, each output current read on its way to the oscillator
-xtop vdda vddd 0 enable sel_in run_in osc_out ptat_return ctat_return iptat_core ictat_core iptat ictat khot_top
+xtop vdda vddd 0 enable sel_in run_in mon_in osc_out ptat_return ctat_return iptat_core ictat_core iptat ictat
++ steered steered khot_top
 vptat_return ptat_return 0 0
 vctat_return ctat_return 0 0
 viptat iptat_core iptat 0

@@ -1,5 +1,5 @@
-.subckt khot_top vdda vddd vss enable sel_in run_in osc_out ptat_return ctat_return
-+ iptat_core ictat_core iptat ictat
+.subckt khot_top vdda vddd vss enable sel_in run_in mon_in osc_out ptat_return ctat_return
++ iptat_core ictat_core iptat ictat steered_monitor steered
 
 * enable, sel and run buffered by kit inverters
 xenable_b enable vss vss vddd vddd en_b sky130_fd_sc_hd__inv_1
@@ -8,6 +8,8 @@ xsel_b sel_in vss vss vddd vddd sel_b sky130_fd_sc_hd__inv_1
 xsel sel_b vss vss vddd vddd sel sky130_fd_sc_hd__inv_1
 xrun_b run_in vss vss vddd vddd run_b sky130_fd_sc_hd__inv_1
 xrun run_b vss vss vddd vddd run sky130_fd_sc_hd__inv_1
+xmon_b mon_in vss vss vddd vddd mon_b sky130_fd_sc_hd__inv_1
+xmon mon_b vss vss vddd vddd mon sky130_fd_sc_hd__inv_1
 
 * sensing core and its start-up
 * the core outputs leave as their own ports, so a bench can read each current on its way to the oscillator
@@ -16,8 +18,12 @@ xcore vdda vss en en_b iptat_core ictat_core ith ibias ptat_gate ctat_gate ptat_
 xstartup vdda vss en en_b ptat_gate ctat_gate ptat_drive ctat_drive ptat_bias ctat_bias
 + khot_startup
 
+* process monitor, in the ptat path to the oscillator
+* its output leaves as a port too, so a bench can read the current that the second phase steers
+xmonitor vdda vss mon mon_b iptat steered_monitor khot_monitor
+
 * oscillator
-xtiming vdda vss en en_b iptat ictat ith sel sel_b run run_b cmp ramp vth osc khot_timing
+xtiming vdda vss en en_b steered ictat ith sel sel_b run run_b cmp ramp vth osc khot_timing
 xcomp vdda vss en en_b ramp vth ibias cmp khot_comp
 
 * osc back to the logic

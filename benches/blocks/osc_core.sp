@@ -12,7 +12,10 @@ vsel sel_src 0 pwl(0 0 300u 0 300.002u {vdd})
 vrun run_src 0 pwl(0 0 150u 0 150.002u {vdd} 300u {vdd} 300.002u 0 304u 0 304.002u {vdd})
 rsel sel_src sel_in 10k
 rrun run_src run_in 10k
-xtop vdda vddd 0 enable sel_in run_in osc_out ptat_return ctat_return iptat ictat iptat ictat khot_top
+vmon mon_src 0 0
+rmon mon_src mon_in 10k
+xtop vdda vddd 0 enable sel_in run_in mon_in osc_out ptat_return ctat_return iptat ictat iptat ictat
++ steered steered khot_top
 vptat_return ptat_return 0 0
 vctat_return ctat_return 0 0
 
