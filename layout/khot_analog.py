@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Draws khot_analog: the four drawn analog blocks and the kit inverters of the logic interface in one macro."""
+"""Draws khot_analog: the five drawn analog blocks and the kit inverters of the logic interface in one macro."""
 
 import argparse
 import importlib
@@ -20,9 +20,9 @@ TAP_CELL = "sky130_fd_sc_hd__tapvpwrvgnd_1"
 TAP_WIDTH = 0.46
 ROW_HEIGHT = 2.72
 
-# left to right: the start-up beside the core's sense nodes, the timing block between the core's
+# left to right: the start-up beside the core's sense nodes, the monitor and the timing block between the core's
 # outputs and the comparator, the inverters next to the comparator's end of the oscillator
-ORDER = ["khot_startup", "khot_core", "khot_timing", "khot_comp", "interface"]
+ORDER = ["khot_startup", "khot_core", "khot_monitor", "khot_timing", "khot_comp", "interface"]
 BLOCK_SPACE = 8.0
 
 # strap columns in met4 rise from each port's bus to met3 trunks above every block, as in a block's own channel
@@ -211,8 +211,9 @@ def draw(arguments):
     nets = sorted(net for net in places if len(places[net]) > 1 or net in ports)
     if missing := [net for net in ports if net not in places]:
         raise SystemExit(f"macro ports on no block: {', '.join(missing)}")
+    # the PTAT path's straps, core to monitor and monitor to ramp, take the trunks nearest the blocks
     trunk_y = {}
-    for index, net in enumerate(nets):
+    for index, net in enumerate(sorted(nets, key=lambda net: (net not in ("iptat", "steered"), net))):
         trunk_y[net, "up"] = height + TRUNK_CLEAR + index * TRUNK_PITCH
         trunk_y[net, "down"] = -TRUNK_CLEAR - index * TRUNK_PITCH
 

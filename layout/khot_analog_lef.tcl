@@ -13,6 +13,7 @@ foreach {name use class} {
   enable signal input
   sel_in signal input
   run_in signal input
+  mon_in signal input
   osc_out signal output
 } {
   findlabel $name

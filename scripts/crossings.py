@@ -40,6 +40,7 @@ BENCHES = {
     "startup": None,
     "loops": None,
     "convert": ("ss", "ff"),
+    "convert_monitor": ("ss", "ff"),
     "headroom": None,
     "comp_offset": None,
 }

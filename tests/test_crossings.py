@@ -160,7 +160,9 @@ def test_configuration_runs_convert_at_ss_and_ff_alone(generated):
     convert = rows_of(generated)["function_corners"]
     assert len(convert["corners"]) == 6
     assert {name[:2] for name in convert["corners"]} == {"ss", "ff"}
-    assert all("corners" not in row for row in generated["spec"] if not row["figure"].startswith("convert."))
+    assert rows_of(generated)["monitor_function"]["corners"] == convert["corners"]
+    assert all("corners" not in row for row in generated["spec"]
+               if row["figure"].split(".")[0] not in ("convert", "convert_monitor"))
 
 
 def test_configuration_merges_rows_and_drops_samples(generated):

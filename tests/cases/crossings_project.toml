@@ -38,6 +38,18 @@ deck = "benches/headroom.sp"
 name = "comp_offset"
 deck = "benches/comp_offset.sp"
 
+[[bench]]
+name = "convert_monitor"
+deck = "benches/convert_monitor.sp"
+minutes = 30
+
+[[spec]]
+name = "monitor_function"
+figure = "convert_monitor.code_error_lsb"
+min = -2.0
+max = 2.0
+unit = "LSB"
+
 [[spec]]
 name = "ramp_headroom"
 figure = "headroom.current_error_pct"

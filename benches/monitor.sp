@@ -1,0 +1,48 @@
+* khot_monitor alone: its leak into steered and the pass switch's drop with mon low, the monitor current with mon high
+
+* steered held near the top of the ramp at ss_cold, VH + 90 mV
+.param v_steered=0.45
+.csparam v_steered = {v_steered}
+
+vsupply vdd 0 {vdd}
+
+* mon and mon_b through 10 kohm, mon low
+vmon mon_source 0 0
+vmon_b mon_b_source 0 {vdd}
+rmon mon_source mon 10k
+rmon_b mon_b_source mon_b 10k
+
+* iptat from a pfet_01v8_lvt mirror of 100 nA, units as in the core
+iref reference 0 100n
+xdiode reference reference vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmirror mirror reference vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+viptat mirror iptat 0
+
+xdut vdd 0 mon mon_b iptat steered khot_monitor
+
+* the ramp
+vsteered steered 0 {v_steered}
+
+* the leak is picoamperes beside 100 nA, so both port currents are solved far below the default tolerances
+.options reltol=1e-6 abstol=1e-15 vntol=1e-9
+
+.control
+set num_threads=1
+op
+let current_in = i(viptat)
+let current_out = i(vsteered)
+let pass_drop_mv = 1000*(v(iptat) - v(steered))
+let leak_pct = 100*abs(current_out - current_in)/100n
+let iptat_na = 1e9*current_in
+print iptat_na pass_drop_mv leak_pct
+
+* monitor on: the supply current through the resistor, and what still passes the open switch from the mirror
+let supply = v(vdd)
+alter vmon dc = supply
+alter vmon_b dc = 0
+op
+let monitor_na = 1e9*i(vsteered)
+let pass_off_pct = 100*abs(i(viptat))/100n
+print monitor_na pass_off_pct
+.endc
+.end
