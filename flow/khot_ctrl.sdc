@@ -21,13 +21,13 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [all_inputs]
 set_load 0.01 [all_outputs]
 
 # host ports
-# The host runs on clk, so start and window arrive 20% of the period after the mean clock
+# The host runs on clk, so start, window and monitor arrive 20% of the period after the mean clock
 # arrival at the registers, and the outputs must reach the host 20% of the period before the
 # next edge. The minimums are 0, which takes no credit for the host's clock-to-output delay and
 # gives it no hold time.
 source /opt/signoff/sdc.tcl
 set outside [at_mean_arrival clk]
-set host_inputs [get_ports {start window}]
+set host_inputs [get_ports {start window monitor}]
 set_input_delay {*}$outside -max [expr {0.2 * $clk_period}] $host_inputs
 set_input_delay {*}$outside -min 0.0 $host_inputs
 set_output_delay {*}$outside -max [expr {0.2 * $clk_period}] [all_outputs]

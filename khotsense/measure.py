@@ -37,6 +37,19 @@ def rising_edge(time, values, level, after=-np.inf):
     return None
 
 
+def mean_period(time, values, level, start, stop):
+    """Mean spacing of the interpolated upward crossings of level inside [start, stop]; two or more are needed."""
+    below = values[:-1] < level
+    above = values[1:] >= level
+    index = np.flatnonzero(below & above)
+    fraction = (level - values[index]) / (values[index + 1] - values[index])
+    crossings = time[index] + fraction * (time[index + 1] - time[index])
+    crossings = crossings[(crossings >= start) & (crossings <= stop)]
+    if crossings.size < 2:
+        raise ValueError(f"{crossings.size} rising edge(s) from {start:g} to {stop:g} s, so no period")
+    return (crossings[-1] - crossings[0]) / (crossings.size - 1)
+
+
 def within(sweep, first, last, slack):
     if sweep[0] > first + slack or sweep[-1] < last - slack:
         raise ValueError(f"sweep from {sweep[0]:g} to {sweep[-1]:g} does not cover {first:g} to {last:g}")

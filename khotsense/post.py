@@ -12,6 +12,9 @@ CORE_COLUMNS = ["iptat", "ictat", "ptat_loop", "ctat_loop"]
 # start-up current, as a share of the PTAT loop, under which the loops count as released
 RELEASED = 0.01
 
+# mon rises with sel through the same bridge, so the end of the CTAT phase is left out of its check
+MON_EDGE_S = 100e-9
+
 
 class InputError(Exception):
     pass
@@ -208,25 +211,40 @@ def startup(folder):
     ]
 
 
-def convert(folder):
-    path = folder / "convert.dat"
-    time, data = read_table(path, ["ianalog", "start", "done", "sel_in", "run_in", "iptat", "ictat"])
+def read_conversion(folder, stem, columns):
+    path = folder / f"{stem}.dat"
+    time, data = read_table(path, ["ianalog", "start", "done", "sel_in", "run_in", *columns])
     rising(path, time, strict=False)
-    events_path = folder / "convert.events"
+    events_path = folder / f"{stem}.events"
     events = read_events(events_path, ["vdd", "window", "n"])
     if events["vdd"] <= 0:
         raise InputError(f"{events_path.name}: vdd is not positive")
+    return path, time, data, events
+
+
+def conversion_phases(time, data, vdd):
+    """Conversion window, its CTAT and second phases and its mean analog current."""
+    begin, end = measure.conversion_window(time, data["start"], data["done"], vdd)
+    ctat_phase, second_phase = measure.count_windows(time, data["sel_in"], data["run_in"], begin, end, vdd)
+    current = measure.time_mean(time, data["ianalog"], begin, end)
+    return begin, end, ctat_phase, second_phase, current
+
+
+def phase_current(time, data, name, phase):
+    value = measure.time_mean(time, data[name], *phase)
+    if value < measure.LEAST_LOOP_CURRENT:
+        raise ValueError(f"{name} averages {value:.3g} A over its phase, under 1 nA")
+    return value
+
+
+def convert(folder):
+    path, time, data, events = read_conversion(folder, "convert", ["iptat", "ictat"])
 
     # each current averaged over the phase in which it charges the ramp
     with blame(path.name):
-        begin, end = measure.conversion_window(time, data["start"], data["done"], events["vdd"])
-        ctat_phase, ptat_phase = measure.count_windows(time, data["sel_in"], data["run_in"], begin, end, events["vdd"])
-        current = measure.time_mean(time, data["ianalog"], begin, end)
-        iptat = measure.time_mean(time, data["iptat"], *ptat_phase)
-        ictat = measure.time_mean(time, data["ictat"], *ctat_phase)
-        for name, value in (("iptat", iptat), ("ictat", ictat)):
-            if value < measure.LEAST_LOOP_CURRENT:
-                raise ValueError(f"{name} averages {value:.3g} A over its phase, under 1 nA")
+        begin, end, ctat_phase, ptat_phase, current = conversion_phases(time, data, events["vdd"])
+        iptat = phase_current(time, data, "iptat", ptat_phase)
+        ictat = phase_current(time, data, "ictat", ctat_phase)
     error = measure.code_error(events["n"], events["window"], iptat, ictat)
     return [
         ("code_error_lsb", error),
@@ -238,12 +256,50 @@ def convert(folder):
     ]
 
 
+def convert_monitor(folder):
+    path, time, data, events = read_conversion(folder, "convert_monitor", ["mon_in", "ictat", "isteered", "osc_out"])
+
+    # mon must be low through the CTAT phase and high through the monitor phase, or the second
+    # phase counted IPTAT and the figure would judge a normal conversion
+    with blame(path.name):
+        begin, end, ctat_phase, monitor_phase, current = conversion_phases(time, data, events["vdd"])
+        half = events["vdd"] / 2
+        ctat_inside = (time >= ctat_phase[0]) & (time <= ctat_phase[1] - MON_EDGE_S)
+        monitor_inside = (time >= monitor_phase[0]) & (time <= monitor_phase[1])
+        if not np.any(ctat_inside) or not np.any(monitor_inside):
+            raise ValueError("no samples of mon_in inside a phase")
+        if np.max(data["mon_in"][ctat_inside]) > half:
+            raise ValueError("mon_in is high in the CTAT phase")
+        if np.min(data["mon_in"][monitor_inside]) < half:
+            raise ValueError("mon_in is not high through the monitor phase")
+        imonitor = phase_current(time, data, "isteered", monitor_phase)
+        ictat = phase_current(time, data, "ictat", ctat_phase)
+
+        # the monitor current falls along each ramp and the monitor path hangs other parasitics on the ramp
+        # than the ctat path, so the count is judged against the periods of the same run; the currents are shown
+        ctat_period = measure.mean_period(time, data["osc_out"], half, *ctat_phase)
+        monitor_period = measure.mean_period(time, data["osc_out"], half, *monitor_phase)
+    error = events["n"] - events["window"] * ctat_period / monitor_period
+    return [
+        ("code_error_lsb", error),
+        ("conversion_ms", (end - begin) * 1e3),
+        ("analog_power_uw", abs(current) * events["vdd"] * 1e6),
+        ("n", events["n"]),
+        ("ctat_period_us", ctat_period * 1e6),
+        ("monitor_period_us", monitor_period * 1e6),
+        ("current_error_lsb", measure.code_error(events["n"], events["window"], imonitor, ictat)),
+        ("imonitor_na", imonitor * 1e9),
+        ("ictat_na", ictat * 1e9),
+    ]
+
+
 BENCHES = {
     "core_temp": core_temp,
     "core_supply": core_supply,
     "loops": loops,
     "startup": startup,
     "convert": convert,
+    "convert_monitor": convert_monitor,
 }
 
 

@@ -5,11 +5,13 @@ module khot_ctrl (
     input  logic       enable,
     input  logic       start,
     input  logic       window,
+    input  logic       monitor,
     input  logic       osc,
     output logic [9:0] n,
     output logic       done,
     output logic       sel,
-    output logic       run
+    output logic       run,
+    output logic       mon
 );
 
   localparam logic [11:0] SETTLE_CLOCKS = 12'd256;
@@ -78,6 +80,7 @@ module khot_ctrl (
   logic [9:0]  count;
   logic [2:0]  hold;
   logic        wide;
+  logic        monitoring;
   logic        pending;
 
   logic [8:0] window_periods;
@@ -85,18 +88,20 @@ module khot_ctrl (
 
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
-      state    <= SETTLE;
-      clocks   <= '0;
-      m_clocks <= '0;
-      periods  <= '0;
-      count    <= '0;
-      hold     <= '0;
-      wide     <= 1'b0;
-      pending  <= 1'b0;
-      n        <= '0;
-      done     <= 1'b0;
-      sel      <= 1'b0;
-      run      <= 1'b0;
+      state      <= SETTLE;
+      clocks     <= '0;
+      m_clocks   <= '0;
+      periods    <= '0;
+      count      <= '0;
+      hold       <= '0;
+      wide       <= 1'b0;
+      monitoring <= 1'b0;
+      pending    <= 1'b0;
+      n          <= '0;
+      done       <= 1'b0;
+      sel        <= 1'b0;
+      run        <= 1'b0;
+      mon        <= 1'b0;
     end else begin
       case (state)
         SETTLE: begin
@@ -105,10 +110,11 @@ module khot_ctrl (
             clocks <= '0;
             // a start held over the settle wait begins at once, so done first rises with n
             if (pending || start_edge) begin
-              pending <= 1'b0;
-              wide    <= window;
-              run     <= 1'b1;
-              state   <= CTAT_WARM;
+              pending    <= 1'b0;
+              wide       <= window;
+              monitoring <= monitor;
+              run        <= 1'b1;
+              state      <= CTAT_WARM;
             end else begin
               done  <= 1'b1;
               state <= READY;
@@ -121,12 +127,14 @@ module khot_ctrl (
         READY: begin
           sel    <= 1'b0;
           run    <= 1'b0;
+          mon    <= 1'b0;
           clocks <= '0;
           if (start_edge) begin
-            done  <= 1'b0;
-            wide  <= window;
-            run   <= 1'b1;
-            state <= CTAT_WARM;
+            done       <= 1'b0;
+            wide       <= window;
+            monitoring <= monitor;
+            run        <= 1'b1;
+            state      <= CTAT_WARM;
           end
         end
 
@@ -151,6 +159,7 @@ module khot_ctrl (
             clocks   <= '0;
             hold     <= '0;
             sel      <= 1'b1;
+            mon      <= monitoring;
             run      <= 1'b0;
             state    <= PTAT_WARM;
           end else if (clocks == CLOCKS_FULL) begin

@@ -23,3 +23,8 @@ def simulate(case, work):
 def test_start_in_settle_wait(tmp_path):
     output = simulate("ctrl_start_in_settle.sv", tmp_path)
     assert "failures = 0" in output, output
+
+
+def test_monitor_conversion(tmp_path):
+    output = simulate("ctrl_monitor_conversion.sv", tmp_path)
+    assert "failures = 0" in output, output

@@ -1,5 +1,6 @@
 import importlib.util
 import pathlib
+import re
 
 import pytest
 
@@ -94,3 +95,13 @@ def test_missing_report_fails(tmp_path):
 def test_missing_check_line_fails():
     with pytest.raises(flow.FlowError):
         flow.parse_checks("antenna_nets 0\n")
+
+
+def test_every_host_input_has_its_delay():
+    ports = re.findall(r"^\s*input\s+logic\s+(?:\[[^\]]*\]\s*)?(\w+)", (ROOT / "rtl" / "khot_ctrl.sv").read_text(),
+                       re.MULTILINE)
+    host = re.search(r"^set host_inputs \[get_ports \{([^}]*)\}\]", (ROOT / "flow" / "khot_ctrl.sdc").read_text(),
+                     re.MULTILINE)
+    assert host is not None
+    assert "monitor" in ports
+    assert sorted(host.group(1).split()) == sorted(set(ports) - {"clk", "enable", "osc"})

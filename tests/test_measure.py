@@ -263,3 +263,29 @@ def test_count_windows_reject_a_phase_switch_after_done():
 def test_code_error_is_signed():
     assert measure.code_error(37, 32, 115e-9, 100e-9) == pytest.approx(0.2, abs=1e-9)
     assert measure.code_error(36, 32, 115e-9, 100e-9) == pytest.approx(-0.8, abs=1e-9)
+
+
+def square(time, period, first, width=0.2e-6, level=1.2):
+    return np.where((time >= first) & (np.mod(time - first, period) < width), level, 0.0)
+
+
+def test_mean_period_of_a_known_pulse_train():
+    time = np.linspace(0, 100e-6, 200001)
+    pulses = square(time, 4e-6, 1e-6)
+    assert measure.mean_period(time, pulses, 0.6, 0, 100e-6) == pytest.approx(4e-6, rel=1e-4)
+    assert measure.mean_period(time, pulses, 0.6, 10e-6, 50e-6) == pytest.approx(4e-6, rel=1e-4)
+
+
+def test_mean_period_takes_only_the_edges_in_its_window():
+    time = np.linspace(0, 100e-6, 200001)
+    pulses = np.where(time < 50e-6, square(time, 2e-6, 1e-6), square(time, 5e-6, 51e-6))
+    assert measure.mean_period(time, pulses, 0.6, 0, 49.5e-6) == pytest.approx(2e-6, rel=1e-4)
+    assert measure.mean_period(time, pulses, 0.6, 50.5e-6, 100e-6) == pytest.approx(5e-6, rel=1e-4)
+
+
+def test_mean_period_needs_two_edges():
+    time = np.linspace(0, 10e-6, 10001)
+    with pytest.raises(ValueError, match="1 rising edge"):
+        measure.mean_period(time, square(time, 20e-6, 1e-6), 0.6, 0, 10e-6)
+    with pytest.raises(ValueError, match="0 rising edge"):
+        measure.mean_period(time, np.zeros_like(time), 0.6, 0, 10e-6)

@@ -103,8 +103,29 @@ def convert(folder):
     write_events(folder / "convert.events", {"vdd": 1.5, "window": 32, "n": 37})
 
 
+def pulses(first, period, last):
+    """osc edges: a 200 ns pulse every period from first up to last"""
+    rises = np.arange(first, last, period)
+    return [edge for rise in rises for edge in (rise, rise + 200e-9)]
+
+
+def convert_monitor(folder):
+    time = np.unique(np.concatenate([np.linspace(0, 1e-3, 20001), np.linspace(50e-6, 60e-6, 1001),
+                                     np.linspace(480e-6, 480.1e-6, 11)]))
+    ctat_phase = (time > 55e-6) & (time < 262e-6)
+    # 6 us periods in the ctat phase and 7.5 us in the monitor phase
+    osc = logic(time, 1.5, pulses(61e-6, 6e-6, 259e-6) + pulses(266e-6, 7.5e-6, 479e-6))
+    write_table(folder / "convert_monitor.dat",
+                ["time", "start", "ianalog", "done", "sel_in", "run_in", "mon_in", "ictat", "isteered", "osc_out"], [
+                    time, logic(time, 1.5, [50e-6, 60e-6]), 0.9e-6 + 0.2e-6 * time / 1e-3,
+                    logic(time, 1.5, [20e-6, 51e-6, 480e-6]), logic(time, 1.5, [260e-6, 481e-6]),
+                    logic(time, 1.5, [60e-6, 260e-6, 264e-6, 481e-6]), logic(time, 1.5, [260e-6, 481e-6]),
+                    np.where(ctat_phase, 100e-9, 90e-9), np.where(time > 262e-6, 90e-9, 120e-9), osc])
+    write_events(folder / "convert_monitor.events", {"vdd": 1.5, "window": 32, "n": 25})
+
+
 BENCHES = {"core_temp": core_temp, "core_supply": core_supply, "loops": loops, "startup": startup,
-           "convert": convert}
+           "convert": convert, "convert_monitor": convert_monitor}
 
 
 def run(bench, folder):
@@ -194,6 +215,42 @@ def test_convert_reads_each_current_in_its_own_phase(column, tmp_path):
     figures = dict(post.figures("convert", tmp_path))
     expected = 37 - 32 * 1.15 * (1.1 if column == "iptat" else 1 / 1.1)
     assert figures["code_error_lsb"] == pytest.approx(expected, abs=1e-6)
+
+
+def test_convert_monitor_figures(tmp_path):
+    figures = values("convert_monitor", tmp_path)
+    begin, end = 50.005e-6, 480.005e-6
+    assert figures["code_error_lsb"] == pytest.approx(25 - 32 * 6 / 7.5, abs=1e-6)
+    assert figures["ctat_period_us"] == pytest.approx(6.0, rel=1e-6)
+    assert figures["monitor_period_us"] == pytest.approx(7.5, rel=1e-6)
+    assert figures["current_error_lsb"] == pytest.approx(25 - 32 * 0.9, abs=1e-9)
+    assert figures["conversion_ms"] == pytest.approx((end - begin) * 1e3, rel=1e-7)
+    current = 0.9e-6 + 0.2e-6 * (begin + end) / 2 / 1e-3
+    assert figures["analog_power_uw"] == pytest.approx(current * 1.5 * 1e6, rel=1e-6)
+    assert figures["n"] == 25
+    assert figures["imonitor_na"] == pytest.approx(90)
+    assert figures["ictat_na"] == pytest.approx(100)
+
+
+@pytest.mark.parametrize("column, scale", [("isteered", 1.1), ("isteered", 0.9), ("ictat", 1.1), ("ictat", 0.9)])
+def test_convert_monitor_reads_each_current_in_its_own_phase(column, scale, tmp_path):
+    convert_monitor(tmp_path)
+    rewrite("convert_monitor.dat", column, lambda time, value: value * scale)(tmp_path)
+    figures = dict(post.figures("convert_monitor", tmp_path))
+    expected = 25 - 32 * 0.9 * (scale if column == "isteered" else 1 / scale)
+    assert figures["current_error_lsb"] == pytest.approx(expected, abs=1e-6)
+    assert figures["code_error_lsb"] == pytest.approx(25 - 32 * 6 / 7.5, abs=1e-6)
+
+
+def test_convert_monitor_takes_each_period_in_its_own_phase(tmp_path):
+    convert_monitor(tmp_path)
+
+    # the monitor phase's pulses moved into the ctat phase's spacing and the reverse
+    time = np.loadtxt(tmp_path / "convert_monitor.dat", skiprows=1)[:, 0]
+    osc = logic(time, 1.5, pulses(61e-6, 7.5e-6, 259e-6) + pulses(266e-6, 6e-6, 479e-6))
+    rewrite("convert_monitor.dat", "osc_out", lambda when, value: float(np.interp(when, time, osc)))(tmp_path)
+    figures = dict(post.figures("convert_monitor", tmp_path))
+    assert figures["code_error_lsb"] == pytest.approx(25 - 32 * 7.5 / 6, abs=1e-6)
 
 
 @pytest.mark.parametrize("bench", BENCHES)
@@ -322,6 +379,21 @@ FAULTS = [
     ("convert", "convert.events", edit_line("convert.events", 0, lambda line: "vdd 0"), "vdd is not positive"),
     ("convert", "convert.events", edit_line("convert.events", 1, lambda line: "window nan"), "window is not a number"),
     ("convert", "convert.dat", rewrite("convert.dat", "start", lambda time, value: value * 0.3), "start never rises"),
+    ("convert_monitor", "convert_monitor.dat", drop_file("convert_monitor.dat"), "missing"),
+    ("convert_monitor", "convert_monitor.events", drop_file("convert_monitor.events"), "missing"),
+    ("convert_monitor", "convert_monitor.dat", edit_line("convert_monitor.dat", 0, lambda line: line.replace("isteered", "iptat")), "no column isteered"),
+    ("convert_monitor", "convert_monitor.dat", edit_line("convert_monitor.dat", 0, lambda line: line.replace("mon_in", "mon")), "no column mon_in"),
+    ("convert_monitor", "convert_monitor.events", drop_event("convert_monitor.events", "window"), "no event window"),
+    ("convert_monitor", "convert_monitor.dat", edit_line("convert_monitor.dat", 40, garble), "line 41 cannot be read"),
+    ("convert_monitor", "convert_monitor.dat", keep_lines("convert_monitor.dat", 8000), "done does not rise"),
+    ("convert_monitor", "convert_monitor.dat", rewrite("convert_monitor.dat", "mon_in", lambda time, value: 0.0), "not high through the monitor phase"),
+    ("convert_monitor", "convert_monitor.dat", rewrite("convert_monitor.dat", "mon_in", lambda time, value: value if time < 400e-6 else 0.0), "not high through the monitor phase"),
+    ("convert_monitor", "convert_monitor.dat", rewrite("convert_monitor.dat", "mon_in", lambda time, value: 1.5 if time < 481e-6 else 0.0), "high in the CTAT phase"),
+    ("convert_monitor", "convert_monitor.dat", rewrite("convert_monitor.dat", "isteered", lambda time, value: value * 1e-3), "isteered averages"),
+    ("convert_monitor", "convert_monitor.dat", edit_line("convert_monitor.dat", 0, lambda line: line.replace("osc_out", "osc")), "no column osc_out"),
+    ("convert_monitor", "convert_monitor.dat", rewrite("convert_monitor.dat", "osc_out", lambda time, value: value if time < 270e-6 else 0.0), "1 rising edge"),
+    ("convert_monitor", "convert_monitor.dat", rewrite("convert_monitor.dat", "ictat", lambda time, value: -value), "ictat averages"),
+    ("convert_monitor", "convert_monitor.events", edit_line("convert_monitor.events", 0, lambda line: "vdd -1.5"), "vdd is not positive"),
 ]
 
 

@@ -8,11 +8,13 @@ module khot_ctrl_model (
     input  logic       enable,
     input  logic       start,
     input  logic       window,
+    input  logic       monitor,
     input  logic       osc,
     output logic [9:0] n,
     output logic       done,
     output logic       sel,
-    output logic       run
+    output logic       run,
+    output logic       mon
 );
 
   localparam int SETTLE_CLOCKS = 256;
@@ -24,6 +26,9 @@ module khot_ctrl_model (
   int osc_pulses = 0;
   int start_edges = 0;
   int osc_taken, start_taken;
+
+  // monitor as sampled when the present conversion was accepted
+  bit monitoring = 1'b0;
 
   always @(posedge osc) osc_pulses = osc_pulses + 1;
 
@@ -43,6 +48,7 @@ module khot_ctrl_model (
     done = 1'b1;
     sel  = 1'b0;
     run  = 1'b0;
+    mon  = 1'b0;
   endtask
 
   // one conversion, from its acceptance to done
@@ -51,6 +57,7 @@ module khot_ctrl_model (
     bit requested;
 
     periods = window ? 256 : 32;
+    monitoring = monitor;
     done = 1'b0;
     sel  = 1'b0;
     run  = 1'b1;
@@ -83,6 +90,7 @@ module khot_ctrl_model (
 
     // ptat_warm: pulses seen while run is low belong to the ctat phase
     sel = 1'b1;
+    mon = monitoring;
     run = 1'b0;
     clocks = 0;
     repeat (HOLD_CLOCKS) begin
@@ -121,6 +129,7 @@ module khot_ctrl_model (
     done = 1'b0;
     sel  = 1'b0;
     run  = 1'b0;
+    mon  = 1'b0;
     wait (enable === 1'b1);
     osc_taken = osc_pulses;
     start_taken = start_edges;
@@ -150,6 +159,7 @@ module khot_ctrl_model (
     done = 1'b0;
     sel  = 1'b0;
     run  = 1'b0;
+    mon  = 1'b0;
   end
 
 endmodule

@@ -9,18 +9,19 @@ module khot_ctrl_reset_tb;
   logic enable = 1'bx;
   logic start = 1'bx;
   logic window = 1'bx;
+  logic monitor = 1'bx;
   logic osc_pin = 1'bx;
   logic from_source = 1'b0;
   logic source_osc;
   logic osc;
   logic [9:0] n;
-  logic done, sel, run;
+  logic done, sel, run, mon;
 
   assign osc = from_source ? source_osc : osc_pin;
 
-  khot_ctrl dut (.clk, .enable, .start, .window, .osc, .n, .done, .sel, .run);
+  khot_ctrl dut (.clk, .enable, .start, .window, .monitor, .osc, .n, .done, .sel, .run, .mon);
 
-  osc_source oscillator (.run, .sel, .osc(source_osc));
+  osc_source oscillator (.run, .sel, .mon, .osc(source_osc));
 
   always #(CLOCK / 2) clk = ~clk;
 
@@ -41,8 +42,8 @@ module khot_ctrl_reset_tb;
   always @(negedge clk)
     if (sampling) begin
       checks++;
-      unknown_bits += $countbits({n, done, sel, run}, 1'bx, 1'bz);
-      if (in_reset && {n, done, sel, run} !== 13'd0) fail("outputs not at reset values");
+      unknown_bits += $countbits({n, done, sel, run, mon}, 1'bx, 1'bz);
+      if (in_reset && {n, done, sel, run, mon} !== 14'd0) fail("outputs not at reset values");
     end
 
   task automatic between_edges;
@@ -100,7 +101,7 @@ module khot_ctrl_reset_tb;
       scramble_osc(24);
     join
 
-    // window stays unknown until a conversion samples it
+    // window and monitor stay unknown until a conversion samples them
     phase = "settle wait";
     start = 1'b0;
     osc_pin = 1'b0;
@@ -108,11 +109,14 @@ module khot_ctrl_reset_tb;
     release_reset;
     wait_done(300, "settle wait");
 
+    // reset in the second phase of a monitor conversion, with mon high
     phase = "first conversion";
     between_edges;
     window = 1'b0;
+    monitor = 1'b1;
     pulse_start;
-    repeat (100) @(negedge clk);
+    repeat (250) @(negedge clk);
+    if (mon !== 1'b1) fail("mon not high in the second phase of a monitor conversion");
 
     phase = "enable low in a conversion, inputs unknown";
     fork
@@ -122,6 +126,7 @@ module khot_ctrl_reset_tb;
         from_source = 1'b0;
         start = 1'bx;
         window = 1'bx;
+        monitor = 1'bx;
         scramble_osc(6);
       end
     join
@@ -129,6 +134,7 @@ module khot_ctrl_reset_tb;
     phase = "conversion after the reset";
     start = 1'b0;
     window = 1'b0;
+    monitor = 1'b0;
     osc_pin = 1'b0;
     from_source = 1'b1;
     release_reset;
@@ -144,7 +150,7 @@ module khot_ctrl_reset_tb;
     #(0.4 * CLOCK);
     enable = 1'b1;
     #1;
-    if ({n, done, sel, run} !== 13'd0) fail("a short enable low did not reset the outputs");
+    if ({n, done, sel, run, mon} !== 14'd0) fail("a short enable low did not reset the outputs");
     repeat (10) @(negedge clk);
 
     $display("reset_test checks = %0d", checks);

@@ -8,26 +8,27 @@ module khot_ctrl_tb;
   // register, and never lead it. The counts themselves must match exactly.
   localparam real LAG_MAX = 4 * CLOCK;
 
-  localparam int SIGNALS = 4;
+  localparam int SIGNALS = 5;
   localparam int EVENTS = 512;
 
   logic clk = 1'b0;
   logic enable = 1'bx;
   logic start = 1'bx;
   logic window = 1'bx;
+  logic monitor = 1'bx;
   logic osc;
   logic [9:0] n, model_n;
-  logic done, sel, run;
-  logic model_done, model_sel, model_run;
+  logic done, sel, run, mon;
+  logic model_done, model_sel, model_run, model_mon;
 
-  khot_ctrl dut (.clk, .enable, .start, .window, .osc, .n, .done, .sel, .run);
+  khot_ctrl dut (.clk, .enable, .start, .window, .monitor, .osc, .n, .done, .sel, .run, .mon);
 
   khot_ctrl_model model (
-      .clk, .enable, .start, .window, .osc,
-      .n(model_n), .done(model_done), .sel(model_sel), .run(model_run)
+      .clk, .enable, .start, .window, .monitor, .osc,
+      .n(model_n), .done(model_done), .sel(model_sel), .run(model_run), .mon(model_mon)
   );
 
-  osc_source oscillator (.run, .sel, .osc);
+  osc_source oscillator (.run, .sel, .mon, .osc);
 
   always #(CLOCK / 2) clk = ~clk;
 
@@ -67,17 +68,20 @@ module khot_ctrl_tb;
   always @(done) record(0, 1, 10'(done));
   always @(sel) record(0, 2, 10'(sel));
   always @(run) record(0, 3, 10'(run));
+  always @(mon) record(0, 4, 10'(mon));
   always @(model_n) record(1, 0, model_n);
   always @(model_done) record(1, 1, 10'(model_done));
   always @(model_sel) record(1, 2, 10'(model_sel));
   always @(model_run) record(1, 3, 10'(model_run));
+  always @(model_mon) record(1, 4, 10'(model_mon));
 
   function automatic string signal_name(input int signal);
     case (signal)
       0: return "n";
       1: return "done";
       2: return "sel";
-      default: return "run";
+      3: return "run";
+      default: return "mon";
     endcase
   endfunction
 
@@ -162,6 +166,7 @@ module khot_ctrl_tb;
     enable = 1'b0;
     start  = 1'b0;
     window = wide;
+    monitor = 1'b0;
     done_falls = 0;
     repeat (4) @(negedge clk);
     between_edges;
@@ -190,6 +195,10 @@ module khot_ctrl_tb;
     oscillator.ptat_period = ptat;
     oscillator.delay = delay;
     oscillator.stale_index = -1;
+  endtask
+
+  task automatic set_monitor(input real period);
+    oscillator.monitor_period = period;
   endtask
 
   // ideal count W x Tctat/Tptat, give or take the two clocks that quantise the windows
@@ -231,7 +240,13 @@ module khot_ctrl_tb;
   always @(negedge enable) reset_seen = 1'b1;
 
   always @(negedge clk)
-    if (reset_seen) unknown_bits += $countbits({n, done, sel, run}, 1'bx, 1'bz);
+    if (reset_seen) unknown_bits += $countbits({n, done, sel, run, mon}, 1'bx, 1'bz);
+
+  // mon follows sel in a conversion that the model accepted with monitor high, and only there
+  always @(negedge clk)
+    if (enable === 1'b1 && reset_seen)
+      expect_true(mon === (sel & model.monitoring),
+                  $sformatf("mon = %b with sel = %b, monitor sampled %b", mon, sel, model.monitoring));
 
   // an osc pulse at the time of a clk edge would make a case ambiguous
   realtime clk_rise = -1.0e9, osc_rise = -1.0e9;
@@ -246,11 +261,16 @@ module khot_ctrl_tb;
   end
 
   // one conversion from ready
-  task automatic convert(input logic wide, input int limit);
+  task automatic convert_as(input logic wide, input logic monitoring, input int limit);
     between_edges;
     window = wide;
+    monitor = monitoring;
     pulse_start;
     wait_done_rise(limit, "conversion");
+  endtask
+
+  task automatic convert(input logic wide, input int limit);
+    convert_as(wide, 1'b0, limit);
   endtask
 
   // cases
@@ -435,10 +455,10 @@ module khot_ctrl_tb;
       repeat (after_clocks[k]) @(negedge clk);
       #(0.7 * CLOCK) enable = 1'b0;
       #1;
-      expect_true(n === 10'd0 && done === 1'b0 && sel === 1'b0 && run === 1'b0,
+      expect_true(n === 10'd0 && done === 1'b0 && sel === 1'b0 && run === 1'b0 && mon === 1'b0,
                   "outputs not at reset values at once");
       repeat (5) @(negedge clk);
-      expect_true(n === 10'd0 && done === 1'b0 && sel === 1'b0 && run === 1'b0,
+      expect_true(n === 10'd0 && done === 1'b0 && sel === 1'b0 && run === 1'b0 && mon === 1'b0,
                   "outputs left reset values");
       between_edges;
       enable = 1'b1;
@@ -503,6 +523,156 @@ module khot_ctrl_tb;
     end_case;
   endtask
 
+
+  // monitor conversions: the second phase counts monitor periods over the same M clocks
+  int mon_rises = 0;
+
+  always @(posedge mon) mon_rises++;
+
+  task automatic monitor_conversions;
+    real ctat[3] = '{6000.0, 3500.0, 9500.0};
+    real ptat[3] = '{5000.0, 4166.0, 4680.0};
+    real period[3] = '{6600.0, 3890.0, 8640.0};
+    int rises;
+    for (int corner = 0; corner < 3; corner++)
+      for (int wide = 0; wide < 2; wide++) begin
+        begin_case($sformatf("monitor, window %0d, periods %0.0f and %0.0f ns", wide ? 256 : 32,
+                             ctat[corner], period[corner]));
+        set_oscillator(ctat[corner], ptat[corner], 136.0);
+        set_monitor(period[corner]);
+        power_up(1'b0);
+        wait_ready;
+        rises = mon_rises;
+        convert_as(wide, 1'b1, 5000);
+        expect_ideal(wide ? 256 : 32, ctat[corner], period[corner]);
+        expect_true(mon_rises == rises + 1, $sformatf("mon rose %0d times", mon_rises - rises));
+        repeat (3) @(negedge clk);
+        expect_true(mon === 1'b0, "mon still high in ready");
+        convert_as(wide, 1'b0, 5000);
+        expect_ideal(wide ? 256 : 32, ctat[corner], ptat[corner]);
+        expect_true(mon_rises == rises + 1, "mon rose in a conversion with monitor low");
+        end_case;
+      end
+  endtask
+
+  // 120 clocks falls in ctat_count and 300 in the second phase, with mon high
+  task automatic monitor_changed;
+    int after_clocks[2] = '{120, 300};
+    for (int k = 0; k < 2; k++) begin
+      begin_case($sformatf("monitor changed %0d clocks into a conversion", after_clocks[k]));
+      set_oscillator(6000.0, 5000.0, 136.0);
+      set_monitor(6600.0);
+      power_up(1'b0);
+      wait_ready;
+      between_edges;
+      monitor = 1'b1;
+      pulse_start;
+      repeat (after_clocks[k]) @(negedge clk);
+      between_edges;
+      monitor = 1'b0;
+      wait_done_rise(1000, "monitor conversion");
+      expect_ideal(32, 6000.0, 6600.0);
+      repeat (5) @(negedge clk);
+      pulse_start;
+      wait_done_rise(1000, "conversion after the change");
+      expect_ideal(32, 6000.0, 5000.0);
+
+      repeat (5) @(negedge clk);
+      pulse_start;
+      repeat (after_clocks[k]) @(negedge clk);
+      between_edges;
+      monitor = 1'b1;
+      wait_done_rise(1000, "normal conversion");
+      expect_ideal(32, 6000.0, 5000.0);
+      repeat (5) @(negedge clk);
+      pulse_start;
+      wait_done_rise(1000, "monitor conversion after the change");
+      expect_ideal(32, 6000.0, 6600.0);
+      end_case;
+    end
+  endtask
+
+  task automatic monitor_start_in_settle;
+    int at_clocks[2] = '{3, 250};
+    for (int k = 0; k < 2; k++) begin
+      begin_case($sformatf("monitor start %0d clocks into the settle wait", at_clocks[k]));
+      set_oscillator(6000.0, 5000.0, 136.0);
+      set_monitor(6600.0);
+      power_up(1'b0);
+      monitor = 1'b1;
+      repeat (at_clocks[k]) @(negedge clk);
+      pulse_start;
+      wait_done_rise(1000, "monitor start in the settle wait");
+      expect_true(done_falls == 0, "done fell before its first rise");
+      expect_ideal(32, 6000.0, 6600.0);
+      monitor = 1'b0;
+      repeat (5) @(negedge clk);
+      pulse_start;
+      wait_done_rise(1000, "conversion after the settle wait");
+      expect_ideal(32, 6000.0, 5000.0);
+      end_case;
+    end
+  endtask
+
+  // no monitor edge: the bounded wait of ptat_warm ends the conversion
+  task automatic dead_monitor;
+    begin_case("dead monitor oscillator");
+    set_oscillator(6000.0, 5000.0, 136.0);
+    set_monitor(0.0);
+    power_up(1'b0);
+    wait_ready;
+    convert_as(1'b0, 1'b1, 4500);
+    expect_true(n == 0, $sformatf("n = %0d from a dead monitor phase", n));
+    expect_true(done_rise_time - sel_rise_time < 4100 * CLOCK,
+                "the wait for a dead monitor phase exceeded the 12-bit clock counter");
+    repeat (3) @(negedge clk);
+    expect_true(mon === 1'b0, "mon still high after the time-out");
+    repeat (5) @(negedge clk);
+    convert_as(1'b0, 1'b0, 1000);
+    expect_ideal(32, 6000.0, 5000.0);
+    set_monitor(6600.0);
+    repeat (5) @(negedge clk);
+    convert_as(1'b0, 1'b1, 1000);
+    expect_ideal(32, 6000.0, 6600.0);
+    end_case;
+  endtask
+
+  // a saturated monitor count, and enable low with mon high
+  task automatic monitor_ends;
+    begin_case("saturated monitor count");
+    set_oscillator(6000.0, 5000.0, 136.0);
+    set_monitor(1500.0);
+    power_up(1'b0);
+    wait_ready;
+    convert_as(1'b1, 1'b1, 5000);
+    expect_true(n == 0, $sformatf("n = %0d from a saturated monitor count", n));
+    repeat (3) @(negedge clk);
+    expect_true(mon === 1'b0, "mon still high after a saturated count");
+    end_case;
+
+    begin_case("enable low with mon high");
+    set_oscillator(6000.0, 5000.0, 136.0);
+    set_monitor(6600.0);
+    power_up(1'b0);
+    wait_ready;
+    between_edges;
+    monitor = 1'b1;
+    pulse_start;
+    repeat (300) @(negedge clk);
+    expect_true(mon === 1'b1, "mon low in the second phase of a monitor conversion");
+    #(0.7 * CLOCK) enable = 1'b0;
+    #1;
+    expect_true(n === 10'd0 && done === 1'b0 && sel === 1'b0 && run === 1'b0 && mon === 1'b0,
+                "outputs not at reset values at once");
+    repeat (5) @(negedge clk);
+    between_edges;
+    enable = 1'b1;
+    wait_ready;
+    convert_as(1'b0, 1'b1, 1000);
+    expect_ideal(32, 6000.0, 6600.0);
+    end_case;
+  endtask
+
   initial begin
     #(2.3 * CLOCK);
     enable = 1'b0;
@@ -517,6 +687,11 @@ module khot_ctrl_tb;
     enable_abort;
     start_after_done;
     random_conversions;
+    monitor_conversions;
+    monitor_changed;
+    monitor_start_in_settle;
+    dead_monitor;
+    monitor_ends;
     $display("%0d cases run", cases);
     $display("logic_bench checks = %0d", checks);
     $display("logic_bench failures = %0d", failures);

@@ -1,18 +1,20 @@
 `timescale 1ns / 1ps
 
 // The ramp restarts each time run rises and trips once a period of the current that sel
-// steers. A trip reaches osc one comparator delay later, so a trip just before run falls
+// and mon steer. A trip reaches osc one comparator delay later, so a trip just before run falls
 // still gives a pulse. The ramp starts 3 ns after run rises, so with periods and delays
 // in even ns no trip or pulse falls on a clk edge.
 module osc_source (
     input  logic run,
     input  logic sel,
+    input  logic mon,
     output logic osc
 );
 
   // periods in ns, 0 for a dead phase
   real ctat_period = 6000.0;
   real ptat_period = 5000.0;
+  real monitor_period = 5400.0;
   real delay = 136.0;
   real width = 150.0;
 
@@ -31,7 +33,7 @@ module osc_source (
     #3;
     trips = 0;
     forever begin
-      period = sel ? ptat_period : ctat_period;
+      period = !sel ? ctat_period : mon ? monitor_period : ptat_period;
       if (period <= 0.0) begin
         @(negedge run);
         disable ramp;

@@ -3,9 +3,9 @@
 // start raised during the settle wait: done must stay low until the conversion loads n
 module ctrl_start_in_settle;
 
-  logic clk = 0, enable = 0, start = 0, window = 0, osc = 0;
+  logic clk = 0, enable = 0, start = 0, window = 0, monitor = 0, osc = 0;
   logic [9:0] n;
-  logic done, sel, run;
+  logic done, sel, run, mon;
   integer done_rises = 0;
   integer failures = 0;
 
