@@ -32,12 +32,12 @@ viptat iptat_core iptat 0
 victat ictat_core ictat 0
 xosc_load osc_out 0 0 vddd vddd osc_load sky130_fd_sc_hd__inv_1
 
-* outputs held at vh/2 for the dc reading, the ptat one after the monitor's pass switch as the ramp sees it,
+* outputs held at vh/2 for the dc reading, after the monitor's pass switches as the ramp sees them,
 * through 1 tohm while the oscillator runs (under 1 pa)
 ehold_ptat hold_ptat 0 xtop.vth 0 0.5
 ehold_ctat hold_ctat 0 xtop.vth 0 0.5
 rhold_ptat hold_ptat steered 1e12
-rhold_ctat hold_ctat ictat 1e12
+rhold_ctat hold_ctat xtop.ictat_steered 1e12
 
 .csparam vdd = {vdd}
 .csparam t_phase = {t_phase}

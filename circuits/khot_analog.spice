@@ -16,11 +16,11 @@ xcore vdda vss en en_b iptat ictat ith ibias ptat_gate ctat_gate ptat_drive ctat
 xstartup vdda vss en en_b ptat_gate ctat_gate ptat_drive ctat_drive ptat_bias ctat_bias
 + khot_startup
 
-* process monitor, in the ptat path to the oscillator
-xmonitor vdda vss mon mon_b iptat steered khot_monitor
+* process monitor, in both current paths to the oscillator
+xmonitor vdda vss mon mon_b iptat ictat steered ictat_steered khot_monitor
 
 * oscillator
-xtiming vdda vss en en_b steered ictat ith sel sel_b run run_b cmp ramp vth osc khot_timing
+xtiming vdda vss en en_b steered ictat_steered ith sel sel_b run run_b cmp ramp vth osc khot_timing
 xcomp vdda vss en en_b ramp vth ibias cmp khot_comp
 
 * osc back to the logic

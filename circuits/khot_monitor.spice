@@ -1,9 +1,13 @@
-.subckt khot_monitor vdd vss mon mon_b iptat steered
+.subckt khot_monitor vdd vss mon mon_b iptat ictat steered ictat_steered
 
 * the timing block steers steered into the ramp in the second phase: iptat in a conversion,
 * the supply current through the monitor resistor in a monitor conversion
 * 6/0.5 like the core's output switch, so the ptat current loses no headroom at the top of the ramp
 xpass iptat mon_b steered vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* the same switch in the ctat path: its channel charge rides on the ramp, and alone in the ptat path
+* it lengthened the ptat period by 3.3% against the current ratio, so the two paths are drawn alike
+xpass_ctat ictat mon_b ictat_steered vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * monitor current from the supply, vdd / r_monitor less the ramp, which carries no threshold of its own
 * a switch at each end leaves the resistor floating between conversions, so neither leaks into steered

@@ -18,12 +18,12 @@ xcore vdda vss en en_b iptat_core ictat_core ith ibias ptat_gate ctat_gate ptat_
 xstartup vdda vss en en_b ptat_gate ctat_gate ptat_drive ctat_drive ptat_bias ctat_bias
 + khot_startup
 
-* process monitor, in the ptat path to the oscillator
+* process monitor, in both current paths to the oscillator
 * its output leaves as a port too, so a bench can read the current that the second phase steers
-xmonitor vdda vss mon mon_b iptat steered_monitor khot_monitor
+xmonitor vdda vss mon mon_b iptat ictat steered_monitor ictat_steered khot_monitor
 
 * oscillator
-xtiming vdda vss en en_b steered ictat ith sel sel_b run run_b cmp ramp vth osc khot_timing
+xtiming vdda vss en en_b steered ictat_steered ith sel sel_b run run_b cmp ramp vth osc khot_timing
 xcomp vdda vss en en_b ramp vth ibias cmp khot_comp
 
 * osc back to the logic
