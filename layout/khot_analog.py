@@ -25,6 +25,10 @@ ROW_HEIGHT = 2.72
 ORDER = ["khot_startup", "khot_core", "khot_monitor", "khot_timing", "khot_comp", "interface"]
 BLOCK_SPACE = 8.0
 
+# current straps, nearest the blocks below them first, each with its twin in the other phase
+STRAPS = ["ictat", "iptat", "ictat_steered", "steered"]
+TWINS = {"iptat": "ictat", "ictat": "iptat", "steered": "ictat_steered", "ictat_steered": "steered"}
+
 # strap columns in met4 rise from each port's bus to met3 trunks above every block, as in a block's own channel
 COLUMN_PITCH = 0.7
 TRUNK_WIDTH = 0.48
@@ -181,10 +185,12 @@ def draw(arguments):
 
     # blocks left to right, bottoms on y = 0
     accesses, obstacles, x, height = [], {"m3": [], "m4": []}, 0.0, 0.0
+    logic = set()
     for name in ORDER:
         if name == "interface":
             cell, found = interface(library, stdcells, inverters)
             cell_ports = None
+            logic = {access.net for access in found}
         else:
             cell, cell_ports = draw_block(name)
             library.add(cell)
@@ -211,11 +217,26 @@ def draw(arguments):
     nets = sorted(net for net in places if len(places[net]) > 1 or net in ports)
     if missing := [net for net in ports if net not in places]:
         raise SystemExit(f"macro ports on no block: {', '.join(missing)}")
-    # the PTAT path's straps, core to monitor and monitor to ramp, take the trunks nearest the blocks
+    # the current straps take the trunks nearest the blocks below them, with ictat over iptat so that their
+    # columns come out equal, and one spare track between them and any other trunk. Above the blocks they come last.
+    straps = [net for net in STRAPS if net in nets]
+    others = [net for net in nets if net not in straps]
     trunk_y = {}
-    for index, net in enumerate(sorted(nets, key=lambda net: (net not in ("iptat", "steered"), net))):
-        trunk_y[net, "up"] = height + TRUNK_CLEAR + index * TRUNK_PITCH
+    for index, net in enumerate(straps + [None] + others):
         trunk_y[net, "down"] = -TRUNK_CLEAR - index * TRUNK_PITCH
+    for index, net in enumerate(others + straps):
+        trunk_y[net, "up"] = height + TRUNK_CLEAR + index * TRUNK_PITCH
+
+    # twin straps land side by side: each port tries first the places nearest its twin's port on the same block
+    def middle(access):
+        return sum(place[0] for place in access.places) / len(access.places)
+
+    for net in straps:
+        for access in places[net]:
+            twin = min(places.get(TWINS[net], []), key=lambda other: abs(middle(other) - middle(access)), default=None)
+            if twin:
+                target = middle(twin)
+                access.places.sort(key=lambda place: abs(place[0] - target))
 
     # a column for every port, clear of the blocks' own met3 and met4 and of the other columns.
     # A port's own riser may also be continued down through its block. Each net keeps to the trunk below
@@ -226,9 +247,13 @@ def draw(arguments):
                 yield place, "down"
             yield place, "up"
 
-    def fits(place, side, net, taken):
+    def fits(place, side, net, taken, guarded=()):
         at, y, layer, half = place
+        end = trunk_y[net, side]
         if any(abs(at - other) < COLUMN_PITCH - 1e-6 for other in taken):
+            return False
+        if net in logic and any(min(y, end) < level < max(y, end) and low - 1.0 < at < high + 1.0
+                                for level, low, high in guarded):
             return False
         if layer == "line" and not clear_of(((at - 0.25, y - 0.25), (at + 0.25, y + 0.25)), obstacles["m3"], M3_SPACE):
             return False
@@ -236,37 +261,44 @@ def draw(arguments):
         if layer == "riser":
             others = [box for box in others if not (abs(box[0][0] - at + half) < 1e-3 and abs(box[1][0] - at - half) < 1e-3
                                                     and abs(box[1][1] - y - 0.2) < 1e-3)]
-        end = trunk_y[net, side]
         return clear_of(((at - half, min(y, end) - 0.2), (at + half, max(y, end) + 0.2)), others, M4_SPACE, M4_WIDE_SPACE)
 
-    def choose(net, sides, taken):
+    def choose(net, sides, taken, guarded):
         picks = []
         for access in places[net]:
             pick = next(((place, side) for place, side in options(access)
-                         if side in sides and fits(place, side, net, taken + [p[0][0] for p in picks])), None)
+                         if side in sides and fits(place, side, net, taken + [p[0][0] for p in picks], guarded)), None)
             if pick is None:
                 return None
             picks.append(pick)
         return picks
 
+    # the straps go first, and no column of a logic net may cross their trunks
     def route(order):
-        columns, routes = [], {}
+        columns, routes, guarded = [], {}, []
         for net in order:
-            picks = choose(net, ("down",), columns) or choose(net, ("up",), columns) or choose(net, ("down", "up"), columns)
+            picks = (choose(net, ("down",), columns, guarded) or choose(net, ("up",), columns, guarded)
+                     or choose(net, ("down", "up"), columns, guarded))
             if picks is None:
                 return net, routes
             columns += [place[0] for place, side in picks]
             routes[net] = picks
+            if net in straps:
+                for side in {side for place, side in picks}:
+                    ends = [place[0] for place, chosen in picks if chosen == side]
+                    guarded.append((trunk_y[net, side], min(ends), max(ends)))
         return None, routes
 
-    # a net left without room is routed first on the next try
-    order = sorted(nets, key=lambda net: min(sum(fits(place, side, net, []) for place, side in options(access))
-                                             for access in places[net]))
+    # a net left without room is routed first among the others on the next try
+    others = sorted(others, key=lambda net: min(sum(fits(place, side, net, []) for place, side in options(access))
+                                                 for access in places[net]))
     for attempt in range(len(nets)):
-        failed, routes = route(order)
+        failed, routes = route(straps + others)
         if failed is None:
             break
-        order = [failed] + [net for net in order if net != failed]
+        if failed in straps:
+            raise SystemExit(f"no room for the straps of {failed}")
+        others = [failed] + [net for net in others if net != failed]
     else:
         raise SystemExit(f"no room for the straps of {failed}")
 

@@ -3,9 +3,10 @@
 
 from devices import build, chain, lower_band, mos_block, resistor_block, upper_band
 
-# the pass switch and the bottom switch side by side, so that steered stays a short bus between them;
-# the top switch beside them, under the end of the chain that it feeds
-NFETS = ["xpass", "xbottom"]
+# the bottom switch left of the ptat pass switch, so that steered stays a short bus between them, and the ctat
+# pass switch right of it in the same orientation, so that each pass switch has a switch's gate line beside its
+# source line; the top switch beside them, under the end of the chain that it feeds
+NFETS = ["xbottom", "xpass", "xpass_ctat"]
 PFETS = ["xtop"]
 CHAIN = "xrm"
 
