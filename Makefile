@@ -86,6 +86,7 @@ layout:
 	$(PYTHON) layout/khot_startup.py --out build/layout/khot_startup.gds
 	$(PYTHON) layout/khot_comp.py --out build/layout/khot_comp.gds
 	$(PYTHON) layout/khot_timing.py --out build/layout/khot_timing.gds
+	$(PYTHON) layout/khot_monitor.py --out build/layout/khot_monitor.gds
 	$(PYTHON) layout/khot_analog.py --out build/layout/khot_analog.gds
 	rm -f build/layout/khot_analog.lef
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/khot_analog_lef.tcl \
@@ -99,6 +100,8 @@ layout-plot: layout
 	$(PYTHON) scripts/plot_layout.py --gds build/layout/khot_comp.gds --cell khot_comp --size 7.5 5.5 --out doc/plots/khot_comp_layout.png
 	$(PYTHON) scripts/plot_layout.py --gds build/layout/khot_timing.gds --cell khot_timing --size 3.6 9.5 \
 	  --out doc/plots/khot_timing_layout.png
+	$(PYTHON) scripts/plot_layout.py --gds build/layout/khot_monitor.gds --cell khot_monitor --size 2.4 9.5 \
+	  --out doc/plots/khot_monitor_layout.png
 	$(PYTHON) scripts/plot_layout.py --gds build/layout/khot_analog.gds --cell khot_analog --size 9 6.5 --out doc/plots/khot_analog_layout.png
 
 # typical curve of the one-point trim: curve rebuilds it from the curve bench at tt into build/curve, where the
@@ -114,3 +117,19 @@ curve: layout
 
 typical-curve: curve
 	cp $(CURVE)/typical_curve.csv tables/typical_curve.csv
+
+# process points of the monitor trim, outside CI: the model's nominal curve and monitor count at tt, ss, ff, sf
+# and fs, each with res and cap typical, low and high, written to tables/monitor_trim.csv and tables/process_curves.csv
+.PHONY: characterise
+
+CHARACTERISE := build/characterise
+CHARACTERISE_JOBS ?= 3
+
+characterise: layout
+	@mkdir -p $(CHARACTERISE)
+	rm -rf $(CHARACTERISE)/runs $(CHARACTERISE)/sim.log
+	$(PYTHON) scripts/characterise.py config --out $(CHARACTERISE)/characterise.toml
+	signoff sim $(CHARACTERISE)/characterise.toml characterise -j $(CHARACTERISE_JOBS) --out $(CHARACTERISE)/runs \
+	  2>&1 | tee $(CHARACTERISE)/sim.log
+	$(PYTHON) scripts/characterise.py tables --config $(CHARACTERISE)/characterise.toml --runs $(CHARACTERISE)/runs \
+	  --log $(CHARACTERISE)/sim.log

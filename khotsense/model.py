@@ -13,7 +13,10 @@ from khotsense import measure, post, trim
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
 TYPICAL_CURVE = ROOT / "tables" / "typical_curve.csv"
+PROCESS_CURVES = ROOT / "tables" / "process_curves.csv"
 CURVE_NAME = "typical_curve.csv"
+POINT_CURVE_NAME = "point_curve.csv"
+POINT_MONITOR_NAME = "point_monitor.out"
 STDCELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 CLOCK = 1e-6
@@ -27,7 +30,16 @@ AGREEMENT_DRAWS = 4096
 SAMPLE_SEEDS = range(1, 31)
 READ_TEMPERATURES = np.arange(0.0, 70.5, 1.0)
 OSCILLATOR_TEMPERATURES = (0.0, 35.0, 70.0)
+MONITOR_TEMPERATURE = trim.TRIM_ONE
 FIRST, LAST = 0.0, 70.0
+
+# process of the lot: alpha runs from ss (-1) through tt to ff (+1), beta from fs (-1) to sf (+1) and gamma
+# from res and cap low (-1) to high (+1). Each is normal with the kit's corners at 3 sigma and is drawn again
+# beyond them, because the corners bound what the kit lets a lot do.
+PROCESS_SEED = 2
+PROCESS_SIGMA = 1 / 3
+TRANSISTOR_AXES = {"tt": (0, 0), "ff": (1, 0), "ss": (-1, 0), "sf": (0, 1), "fs": (0, -1)}
+PASSIVE_AXIS = {"low": -1, "typical": 0, "high": 1}
 
 # ramp capacitance used only to place the phase switch of the oscillator deck, kept above the drawn value
 CAPACITANCE_BOUND = 2.5e-12
@@ -35,7 +47,7 @@ CAPACITANCE_BOUND = 2.5e-12
 # flicker noise below this frequency is left out of the jitter estimate
 NOISE_FLOOR_HZ = 1.0
 
-CORE_COLUMNS = ["iptat", "ictat", "ithreshold", "ibias", "ptat_loop", "ctat_loop", "vthreshold"]
+CORE_COLUMNS = ["iptat", "ictat", "imonitor", "ithreshold", "ibias", "ptat_loop", "ctat_loop", "vthreshold"]
 OSCILLATOR_EVENTS = ["period_ctat", "period_ptat", "trip_ctat", "trip_ptat", "dead_ctat", "dead_ptat",
                      "kick_ctat", "kick_ptat", "vh", "ptat_loop", "ctat_loop"]
 
@@ -102,7 +114,7 @@ def core_sweep(simulator, name, seed=None):
     temperature, columns = read(folder, post.read_table, folder / "core.dat", CORE_COLUMNS)
     if np.any(np.diff(temperature) <= 0) or temperature[0] > FIRST or temperature[-1] < LAST:
         raise SimulationError(f"{name}: the sweep does not rise over {FIRST:g} to {LAST:g} degC")
-    for loop in ("ptat_loop", "ctat_loop", "iptat", "ictat", "ithreshold"):
+    for loop in ("ptat_loop", "ctat_loop", "iptat", "ictat", "imonitor", "ithreshold"):
         running(name, columns[loop], loop)
     return temperature, columns
 
@@ -114,10 +126,13 @@ def running(name, values, loop):
         raise SimulationError(f"{name}: {error}") from None
 
 
-def oscillator(simulator, core, temperature):
+def oscillator(simulator, core, temperature, monitor=False):
+    """Periods of each phase; with monitor, the second phase is the monitor's and its current is under iptat."""
     sweep, columns = core
     current = {name: float(np.interp(temperature, sweep, columns[name]))
-               for name in ("iptat", "ictat", "ithreshold", "ibias")}
+               for name in ("iptat", "ictat", "imonitor", "ithreshold", "ibias")}
+    if monitor:
+        current["iptat"] = current["imonitor"]
     vh = float(np.interp(temperature, sweep, columns["vthreshold"]))
 
     # six periods of each phase, from an upper bound of the period
@@ -125,10 +140,10 @@ def oscillator(simulator, core, temperature):
     ptat_bound = CAPACITANCE_BOUND * vh / current["iptat"]
     t_switch = 2e-6 + 6.5 * ctat_bound
     t_stop = t_switch + 4e-6 + 6.5 * ptat_bound
-    parameters = {"t_switch": t_switch, "t_stop": t_stop}
+    parameters = {"t_switch": t_switch, "t_stop": t_stop, "monitor": int(monitor)}
     cells = [os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), STDCELLS)]
-    folder = simulator.run(f"oscillator_{temperature:g}c", "oscillator.sp", parameters, temperature=temperature,
-                           cells=cells)
+    name = f"{'monitor' if monitor else 'oscillator'}_{temperature:g}c"
+    folder = simulator.run(name, "oscillator.sp", parameters, temperature=temperature, cells=cells)
     events = read(folder, post.read_events, folder / "oscillator.out", OSCILLATOR_EVENTS)
     for name in ("period_ctat", "period_ptat", "dead_ctat", "dead_ptat", "vh"):
         if not events[name] > 0:
@@ -256,6 +271,55 @@ def convert(ctat_period, ptat_period, window, rng, shape=None, ctat_error=0.0, p
     return np.broadcast_to(codes, shape), np.broadcast_to(clocks, shape)
 
 
+def mean_code(ctat_period, ptat_period, window):
+    """Code of a conversion averaged over both clock phases, exactly, as convert draws them.
+
+    M is floor(x) + 1 with the probability of x's fraction and floor(x) otherwise (x = W Tctat/Tclk), and
+    floor((M + phase)/p) adds one over the part of the phase that carries M + phase past the next multiple of p.
+    """
+    ctat = np.asarray(ctat_period, dtype=float) / CLOCK
+    ptat = np.asarray(ptat_period, dtype=float) / CLOCK
+    if np.any(ptat < 1.5) or np.any(ctat < 1.5):
+        raise ValueError("a period is shorter than 1.5 clocks, which the synchroniser cannot follow")
+    x = window * ctat
+    low = np.floor(x)
+    if np.any(low + 1 > CLOCKS_FULL) or np.any(np.floor((low + 2) / ptat) > COUNT_FULL):
+        raise ValueError("a conversion can saturate its counter")
+
+    def over_phase(clocks):
+        whole = np.floor(clocks / ptat)
+        return whole + np.clip(clocks + 1 - (whole + 1) * ptat, 0.0, 1.0)
+
+    share = x - low
+    return ((1 - share) * over_phase(low) + share * over_phase(low + 1))[()]
+
+
+def smooth_code(ctat_period, ptat_period, window):
+    """Code averaged over both clock phases and over the die's fine position against the clock.
+
+    The mean over clock phases alone sticks to whole codes wherever the two values of M hold no multiple
+    of the period between them, a ripple of up to half an LSB that belongs to one die's exact ratio. The
+    process table and the curvature must hold what every die shares, so they take the smooth mean,
+    (W Tctat/Tclk + 1/2) / (Tptat/Tclk) - 1/2.
+    """
+    ctat = np.asarray(ctat_period, dtype=float) / CLOCK
+    ptat = np.asarray(ptat_period, dtype=float) / CLOCK
+    if np.any(ptat < 1.5) or np.any(ctat < 1.5):
+        raise ValueError("a period is shorter than 1.5 clocks, which the synchroniser cannot follow")
+    clocks = window * ctat
+    if np.any(clocks + 1 > CLOCKS_FULL) or np.any((clocks + 2) / ptat > COUNT_FULL):
+        raise ValueError("a conversion can saturate its counter")
+    return ((clocks + 0.5) / ptat - 0.5)[()]
+
+
+def ptat_for_code(ctat_period, code, window):
+    """Second-phase period in seconds whose smooth code is code."""
+    code = np.asarray(code, dtype=float)
+    if np.any(~np.isfinite(code) | (code < 1)):
+        raise ValueError("a target code is under 1 or not a number")
+    return (CLOCK * (window * np.asarray(ctat_period, dtype=float) / CLOCK + 0.5) / (code + 0.5))[()]
+
+
 def error_band(temperatures, errors):
     """Largest |mean| + 3 sigma over temperature of errors[die, temperature], with where it falls."""
     errors = np.asarray(errors, dtype=float)
@@ -275,14 +339,25 @@ def slope_axis(temperature):
     return (np.asarray(temperature, dtype=float) - 35.0) / 35.0
 
 
-def mismatch_fit(sweep, nominal_ratio, sample_ratios):
-    """Gain and temperature slope of ln(ratio / nominal) in each sample, and the worst departure from them."""
+def mismatch_fit(sweep, nominal_ratio, sample_ratios, nominal_monitor=None, sample_monitors=None):
+    """Gain and temperature slope of ln(ratio / nominal) in each sample, and the worst departure from them.
+
+    With the monitor's current over ICTAT, nominal and of each sample, a third coefficient is
+    ln(monitor / nominal) at the monitor's temperature, so the draws keep its correlation with the ratio.
+    """
     x = slope_axis(sweep)
     basis = np.stack([np.ones_like(x), x], axis=1)
     logs = np.log(np.asarray(sample_ratios) / nominal_ratio)
     coefficients, *_ = np.linalg.lstsq(basis, logs.T, rcond=None)
     departure = np.max(np.abs(logs - (basis @ coefficients).T))
-    return coefficients.T, float(departure)
+    coefficients = coefficients.T
+    if sample_monitors is not None:
+        monitor = np.log(np.asarray(sample_monitors) / nominal_monitor)
+        monitor = np.array([np.interp(MONITOR_TEMPERATURE, sweep, row) for row in np.atleast_2d(monitor)])
+        if monitor.size != coefficients.shape[0]:
+            raise ValueError(f"{monitor.size} monitor samples against {coefficients.shape[0]} ratio samples")
+        coefficients = np.column_stack([coefficients, monitor])
+    return coefficients, float(departure)
 
 
 def draw_dies(coefficients, rng, count=DIES):
@@ -306,13 +381,46 @@ class Model:
 
 
 def nominal_curve(model):
-    """Mean code of the nominal die at each reading temperature, over clock phases, from a seed of its own."""
+    """Mean code of the nominal die at each reading temperature, over clock phases."""
     ctat, ptat = model.periods(READ_TEMPERATURES)
-    codes, _ = convert(ctat, ptat, WINDOW, np.random.default_rng(DIE_SEED),
-                       shape=(AGREEMENT_DRAWS, READ_TEMPERATURES.size))
-    if np.any(codes == 0):
-        raise SimulationError("a nominal conversion saturated its counter")
-    return codes.mean(axis=0)
+    try:
+        return mean_code(ctat, ptat, WINDOW)
+    except ValueError as error:
+        raise SimulationError(f"nominal curve: {error}") from None
+
+
+def smooth_curve(model):
+    """Smooth code of the nominal die at each reading temperature."""
+    ctat, ptat = model.periods(READ_TEMPERATURES)
+    try:
+        return smooth_code(ctat, ptat, WINDOW)
+    except ValueError as error:
+        raise SimulationError(f"nominal curve: {error}") from None
+
+
+class Monitor:
+    """The monitor run at 30 degC: the CTAT period, and the monitor period as ramp and dead time."""
+
+    def __init__(self, run):
+        self.ctat = run["period_ctat"]
+        self.dead = run["dead_ptat"]
+        self.ramp = run["period_ptat"] - run["dead_ptat"]
+
+    def count(self):
+        """Smooth monitor count of the nominal die."""
+        try:
+            return float(smooth_code(self.ctat, self.ramp + self.dead, WINDOW))
+        except ValueError as error:
+            raise SimulationError(f"monitor count: {error}") from None
+
+    def period(self, count, scale=1.0):
+        """Monitor period of a die whose smooth count is count, its monitor current then scaled by scale."""
+        period = ptat_for_code(self.ctat, count, WINDOW)
+        return (period - self.dead) / scale + self.dead
+
+
+def monitor_model(simulator, core):
+    return Monitor(oscillator(simulator, core, MONITOR_TEMPERATURE, monitor=True))
 
 
 def stored_curve(path=TYPICAL_CURVE):
@@ -339,32 +447,187 @@ def curve(simulator, note):
     return {f"code_{t:g}c": float(codes[READ_TEMPERATURES == t][0]) for t in (FIRST, 27.0, LAST)}
 
 
+def characterise(simulator, note):
+    """Smooth nominal curve and monitor count of this process point, for the monitor table."""
+    model = nominal_model(simulator)
+    codes = smooth_curve(model)
+    count = monitor_model(simulator, (model.sweep, model.columns)).count()
+    trim.write_curve(simulator.folder / POINT_CURVE_NAME, READ_TEMPERATURES, codes, note, digits=9)
+    (simulator.folder / POINT_MONITOR_NAME).write_text(f"monitor_count {count:.9g}\n")
+    return {"monitor_count": count, "code_30c": float(codes[READ_TEMPERATURES == MONITOR_TEMPERATURE][0])}
+
+
+# process of the lot
+
+def point_axes(name):
+    """alpha, beta and gamma of a process point named tt, ss_rc_low, ff_rc_high and so on."""
+    process, _, passives = name.partition("_rc_")
+    if process not in TRANSISTOR_AXES or (passives and passives not in ("low", "high")):
+        raise ValueError(f"process point {name!r} is none of tt, ss, ff, sf and fs with an optional _rc_low or _rc_high")
+    return (*TRANSISTOR_AXES[process], PASSIVE_AXIS[passives or "typical"])
+
+
+def point_name(process, passives):
+    return process if passives == "typical" else f"{process}_rc_{passives}"
+
+
+def header_point(header):
+    """The process point that a corner header loads: its fet corner and its res and cap corner."""
+    fet = re.findall(r"parameters_fet_(\w+)\.spice", header)
+    rescap = re.findall(r"rescap/res_([a-z]+)__cap_([a-z]+)(?:__lin)?\.spice", header)
+    if len(set(fet)) != 1 or len(set(rescap)) != 1:
+        raise SimulationError("the corner header does not load one fet corner and one res and cap corner")
+    res, cap = rescap[0]
+    if res != cap:
+        raise SimulationError(f"the corner header loads res {res} with cap {cap}, which no process point has")
+    if fet[0] not in TRANSISTOR_AXES or res not in PASSIVE_AXIS:
+        raise SimulationError(f"the corner header loads {fet[0]} with res and cap {res}, which no process point has")
+    return point_name(fet[0], res)
+
+
+def process_basis(axes):
+    """{1, alpha, alpha^2, beta, beta^2} x {1, gamma, gamma^2} at each row of axes."""
+    alpha, beta, gamma = np.asarray(axes, dtype=float).T
+    transistor = np.stack([np.ones_like(alpha), alpha, alpha ** 2, beta, beta ** 2], axis=1)
+    passive = np.stack([np.ones_like(gamma), gamma, gamma ** 2], axis=1)
+    return (transistor[:, :, None] * passive[:, None, :]).reshape(len(alpha), -1)
+
+
+def write_process_curves(path, temperatures, points, codes, notes):
+    """Nominal curve of each process point, a column each."""
+    lines = [f"# {note}" for note in notes]
+    lines.append(",".join(["temperature", *points]))
+    lines += [",".join([f"{degc:g}", *(f"{value:.9g}" for value in row)]) for degc, row in zip(temperatures, codes)]
+    pathlib.Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_process_curves(path, points):
+    """Codes of the named points' nominal curves at READ_TEMPERATURES, points along the first axis."""
+    path = pathlib.Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except FileNotFoundError:
+        raise ValueError(f"{path}: the process curves are missing") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise ValueError(f"{path}: the process curves cannot be read ({error.__class__.__name__})") from None
+    lines = [(number, [field.strip() for field in line.split(",")]) for number, line in enumerate(lines, 1)
+             if line.strip() and not line.lstrip().startswith("#")]
+    if not lines or lines[0][1][:1] != ["temperature"]:
+        raise ValueError(f"{path}: the first line is not a header that starts with temperature")
+    header = lines[0][1][1:]
+    if sorted(header) != sorted(points) or len(set(header)) != len(header):
+        raise ValueError(f"{path}: its points ({', '.join(header)}) are not the monitor table's ({', '.join(points)})")
+    rows = []
+    for number, fields in lines[1:]:
+        try:
+            if len(fields) != len(header) + 1:
+                raise ValueError
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise ValueError(f"{path}: line {number} is not a temperature and {len(header)} codes") from None
+    table = np.array(rows) if rows else np.zeros((0, len(header) + 1))
+    if table.shape[0] != READ_TEMPERATURES.size or np.any(table[:, 0] != READ_TEMPERATURES):
+        raise ValueError(f"{path}: the temperatures are not {FIRST:g} to {LAST:g} degC in steps of 1 degC")
+    codes = table[:, 1:]
+    if not np.all(np.isfinite(codes) & (codes > 0)):
+        raise ValueError(f"{path}: a code is not a positive finite number")
+    return codes[:, [header.index(point) for point in points]].T
+
+
+class Process:
+    """Nominal curve and monitor count anywhere in the lot, interpolated in log code between the 15 points."""
+
+    def __init__(self, table, curves):
+        self.points = table.points
+        try:
+            axes = np.array([point_axes(point) for point in self.points])
+        except ValueError as error:
+            raise SimulationError(str(error)) from None
+        basis = process_basis(axes)
+        if basis.shape[0] != basis.shape[1] or np.linalg.matrix_rank(basis) < basis.shape[1]:
+            raise SimulationError(f"the monitor table's {len(self.points)} points are not the 15 that fix the "
+                                  "interpolation (tt, ss, ff, sf and fs, each with res and cap typical, low and high)")
+
+        # the table's a and b are the lines through its own curves
+        column = [int(np.flatnonzero(READ_TEMPERATURES == degc)[0]) for degc in (trim.TRIM_LOW, trim.TRIM_HIGH)]
+        a, b = trim.two_point(curves[:, column[0]], curves[:, column[1]])
+        if not (np.allclose(a, table.a, rtol=1e-6) and np.allclose(b, table.b, rtol=1e-6)):
+            raise SimulationError("the monitor table's a and b are not the 10/60 lines of the process curves")
+
+        self.curves = curves
+        self.monitor = table.monitor
+        self.curve_coefficients = np.linalg.solve(basis, np.log(curves))
+        self.monitor_coefficients = np.linalg.solve(basis, np.log(table.monitor))
+
+    def at(self, axes):
+        """Curves (point, temperature) and monitor counts at each row of axes."""
+        basis = process_basis(np.atleast_2d(axes))
+        return np.exp(basis @ self.curve_coefficients), np.exp(basis @ self.monitor_coefficients)
+
+    def point(self, name):
+        if name not in self.points:
+            raise SimulationError(f"the monitor table has no process point {name}")
+        index = self.points.index(name)
+        return self.curves[index], self.monitor[index]
+
+
+def draw_process(rng, count=DIES):
+    axes = rng.normal(0.0, PROCESS_SIGMA, size=(count, 3))
+    while np.any(outside := np.abs(axes) > 1):
+        axes[outside] = rng.normal(0.0, PROCESS_SIGMA, size=np.count_nonzero(outside))
+    return axes
+
+
+def monitor_table(path=trim.MONITOR_TABLE, curves_path=PROCESS_CURVES):
+    try:
+        table = trim.read_monitor_table(path)
+        return table, Process(table, read_process_curves(curves_path, table.points))
+    except ValueError as error:
+        raise SimulationError(str(error)) from None
+
+
 def one_point_errors(codes, trim_one, a, b):
     """Error in degC of each die's readings after the one-point trim on the curve (a, b)."""
     a1, b1 = trim.one_point(trim_one, a, b)
     return trim.temperature(codes, a1[:, None], b1[:, None]) - READ_TEMPERATURES
 
 
-def bench(simulator, seeds=SAMPLE_SEEDS, dies=DIES, corner_temperature=27.0, curve_path=TYPICAL_CURVE):
+def monitor_errors(codes, trim_one, counts, table):
+    """Error in degC of each die's readings after the monitor trim, the typical curvature taken off.
+
+    A count outside the table's span is trimmed on the fit extended, where production would reject the die.
+    """
+    a, b = trim.monitor_trim(trim_one, counts, table, strict=False)
+    readings = trim.temperature(codes, np.asarray(a)[:, None], np.asarray(b)[:, None])
+    return trim.take_curvature_off(readings, table) - READ_TEMPERATURES
+
+
+def bench(simulator, seeds=SAMPLE_SEEDS, dies=DIES, corner_temperature=27.0, curve_path=TYPICAL_CURVE,
+          table_path=trim.MONITOR_TABLE, curves_path=PROCESS_CURVES):
     typical_a, typical_b = stored_curve(curve_path)
+    table, process = monitor_table(table_path, curves_path)
+    table_curve, table_count = process.point(header_point(simulator.header))
     sweep, columns = core_sweep(simulator, "core")
     nominal_ratio = columns["iptat"] / columns["ictat"]
+    nominal_monitor = columns["imonitor"] / columns["ictat"]
 
-    # mismatch of the ratio from the simulated samples
-    sample_ratios = []
+    # mismatch of the ratio and the monitor from the simulated samples
+    sample_ratios, sample_monitors = [], []
     for seed in seeds:
         sample_sweep, sample = core_sweep(simulator, f"core_sample_{seed}", seed=seed)
         if sample_sweep.shape != sweep.shape or np.any(np.abs(sample_sweep - sweep) > 1e-6):
             raise SimulationError(f"core_sample_{seed}: its temperatures differ from the nominal sweep")
         sample_ratios.append(sample["iptat"] / sample["ictat"])
+        sample_monitors.append(sample["imonitor"] / sample["ictat"])
     sample_ratios = np.array(sample_ratios)
-    coefficients, departure = mismatch_fit(sweep, nominal_ratio, sample_ratios)
+    coefficients, departure = mismatch_fit(sweep, nominal_ratio, sample_ratios, nominal_monitor, sample_monitors)
     at_27 = np.array([np.interp(27.0, sweep, ratio) for ratio in sample_ratios])
 
-    # oscillator over temperature, noise at the corner's temperature
+    # oscillator over temperature and in the monitor phase, noise at the corner's temperature
     runs = {t: oscillator(simulator, (sweep, columns), t) for t in OSCILLATOR_TEMPERATURES}
     oscillator_model = Oscillator(runs)
     model = Model(sweep, columns, oscillator_model)
+    monitor = monitor_model(simulator, (sweep, columns))
     spectra = noise(simulator, (sweep, columns), corner_temperature)
 
     ctat_period, ptat_period = model.periods(corner_temperature)
@@ -377,16 +640,14 @@ def bench(simulator, seeds=SAMPLE_SEEDS, dies=DIES, corner_temperature=27.0, cur
                                   oscillator_model.at(oscillator_model.dead["ptat"], corner_temperature), vh,
                                   WINDOW * ratio)
 
-    # dies and their conversions
+    # dies of this corner's nominal process and their conversions
     rng = np.random.default_rng(DIE_SEED)
     die = draw_dies(coefficients, rng, dies)
-    scale = np.exp(die[:, :1] + die[:, 1:] * slope_axis(READ_TEMPERATURES))
+    scale = np.exp(die[:, :1] + die[:, 1:2] * slope_axis(READ_TEMPERATURES))
     ctat, ptat = model.periods(READ_TEMPERATURES, scale)
 
-    ctat = np.broadcast_to(ctat, scale.shape)
-
-    def read_codes(column=slice(None)):
-        codes, _ = convert(ctat[:, column], ptat[:, column], WINDOW, rng, ctat_error=ctat_jitter,
+    def read_codes(ptat, column=slice(None)):
+        codes, _ = convert(ctat[column], ptat[:, column], WINDOW, rng, ctat_error=ctat_jitter,
                            ptat_error=ptat_jitter)
         if np.any(codes == 0):
             raise SimulationError("a modelled conversion saturated its counter")
@@ -394,14 +655,16 @@ def bench(simulator, seeds=SAMPLE_SEEDS, dies=DIES, corner_temperature=27.0, cur
 
     # one conversion for each reading, and one for each trim reading
     column = {t: int(np.flatnonzero(READ_TEMPERATURES == t)[0]) for t in (trim.TRIM_LOW, trim.TRIM_HIGH, trim.TRIM_ONE)}
-    codes = read_codes()
-    trim_low = read_codes(column[trim.TRIM_LOW])
-    trim_high = read_codes(column[trim.TRIM_HIGH])
-    trim_one = read_codes(column[trim.TRIM_ONE])
+    codes = read_codes(ptat)
+    trim_low = read_codes(ptat, column[trim.TRIM_LOW])
+    trim_high = read_codes(ptat, column[trim.TRIM_HIGH])
+    trim_one = read_codes(ptat, column[trim.TRIM_ONE])
 
-    # two-point trim
+    # two-point trim, as read and with the typical curvature taken off
     a, b = trim.two_point(trim_low, trim_high)
-    two_point_errors = trim.temperature(codes, a[:, None], b[:, None]) - READ_TEMPERATURES
+    two_point_readings = trim.temperature(codes, a[:, None], b[:, None])
+    two_point_errors = two_point_readings - READ_TEMPERATURES
+    curvature_errors = trim.take_curvature_off(two_point_readings, table) - READ_TEMPERATURES
 
     # one-point trim on the stored typical curve, as production stores one for every die,
     # and on this corner's own nominal curve, which a test of the die cannot know
@@ -413,31 +676,76 @@ def bench(simulator, seeds=SAMPLE_SEEDS, dies=DIES, corner_temperature=27.0, cur
     at_one = np.interp(trim.TRIM_ONE, READ_TEMPERATURES, nominal_codes)
     nominal_errors = one_point_errors(nominal_codes[None, :], np.array([at_one]), typical_a, typical_b)
 
+    # this run against the monitor table at its own process point
+    nominal_count = monitor.count()
+    curve_anchor = smooth_curve(model) / table_curve
+    monitor_anchor = nominal_count / table_count
+    nominal_monitor_errors = monitor_errors(nominal_codes[None, :], np.array([at_one]), np.array([nominal_count]),
+                                            table)
+
+    # the lot: a process point for each die, anchored to this run, with the same mismatch as above
+    axes = draw_process(np.random.default_rng(PROCESS_SEED), dies)
+    lot_curves, lot_counts = process.at(axes)
+    lot_curves = lot_curves * curve_anchor
+    lot_counts = lot_counts * monitor_anchor
+    try:
+        lot_ptat = ptat_for_code(np.broadcast_to(ctat, lot_curves.shape), lot_curves, WINDOW)
+        monitor_periods = monitor.period(lot_counts, np.exp(die[:, 2]))
+    except ValueError as error:
+        raise SimulationError(f"the lot: {error}") from None
+    dead = oscillator_model.at(oscillator_model.dead["ptat"], READ_TEMPERATURES)
+    lot_ptat = (lot_ptat - dead) / scale + dead
+
+    # the monitor conversion takes the PTAT phase's jitter estimate
+    lot_codes = read_codes(lot_ptat)
+    lot_trim_one = read_codes(lot_ptat, column[trim.TRIM_ONE])
+    counts, _ = convert(monitor.ctat, monitor_periods, WINDOW, rng, ctat_error=ctat_jitter, ptat_error=ptat_jitter)
+    if np.any(counts == 0):
+        raise SimulationError("a modelled monitor conversion saturated its counter")
+    low, high = table.span()
+    outside = np.count_nonzero((counts < low) | (counts > high))
+    lot_monitor_errors = monitor_errors(lot_codes, lot_trim_one, counts, table)
+    lot_stored_errors = one_point_errors(lot_codes, lot_trim_one, typical_a, typical_b)
+
     figures = {}
     figures["trim2_error_degc"], figures["trim2_worst_at_degc"] = error_band(READ_TEMPERATURES, two_point_errors)
-    figures["trim1_error_degc"], figures["trim1_worst_at_degc"] = error_band(READ_TEMPERATURES, typical_errors)
+    figures["trim2_curvature_error_degc"], _ = error_band(READ_TEMPERATURES, curvature_errors)
+    figures["trim1_error_degc"], figures["trim1_worst_at_degc"] = error_band(READ_TEMPERATURES, lot_monitor_errors)
+    figures["trim1_stored_only_degc"], _ = error_band(READ_TEMPERATURES, lot_stored_errors)
+    figures["trim1_monitor_nominal_die_degc"] = float(np.max(np.abs(nominal_monitor_errors)))
     figures["trim1_nominal_die_degc"] = float(np.max(np.abs(nominal_errors)))
+    figures["trim1_corner_error_degc"], _ = error_band(READ_TEMPERATURES, typical_errors)
     figures["trim1_own_curve_error_degc"], _ = error_band(READ_TEMPERATURES, own_errors)
     figures["untrimmed_error_degc"], _ = error_band(READ_TEMPERATURES, untrimmed_errors)
     figures["trim2_largest_die_degc"] = float(np.max(np.abs(two_point_errors)))
+    figures["monitor_count"] = nominal_count
+    figures["monitor_table_pct"] = 100 * (monitor_anchor - 1)
+    figures["curve_table_pct"] = float(100 * (curve_anchor[column[trim.TRIM_ONE]] - 1))
+    figures["monitor_spread_pct"] = float(100 * np.std(coefficients[:, 2], ddof=1))
+    figures["monitor_outside_dies"] = outside
     figures["ratio_spread_pct"] = float(100 * np.std(at_27, ddof=1) / np.mean(at_27))
     figures["mismatch_departure_pct"] = 100 * departure
     figures["dead_ctat_ns"] = float(1e9 * oscillator_model.at(oscillator_model.dead["ctat"], corner_temperature))
     figures["dead_ptat_ns"] = float(1e9 * oscillator_model.at(oscillator_model.dead["ptat"], corner_temperature))
+    figures["dead_monitor_ns"] = 1e9 * monitor.dead
     figures["trip_ctat_mv"] = float(1e3 * oscillator_model.at(oscillator_model.trip["ctat"], corner_temperature))
     figures["trip_ptat_mv"] = float(1e3 * oscillator_model.at(oscillator_model.trip["ptat"], corner_temperature))
     figures["jitter_ctat_ppm"] = 1e6 * ctat_jitter
     figures["jitter_ptat_ppm"] = 1e6 * ptat_jitter
     figures["code_27c"] = float(np.interp(27.0, READ_TEMPERATURES, nominal_codes))
 
-    table = np.column_stack([READ_TEMPERATURES, nominal_codes,
+    rows = np.column_stack([READ_TEMPERATURES, nominal_codes,
                              two_point_errors.mean(axis=0), two_point_errors.std(axis=0, ddof=1),
+                             curvature_errors.mean(axis=0), curvature_errors.std(axis=0, ddof=1),
+                             lot_monitor_errors.mean(axis=0), lot_monitor_errors.std(axis=0, ddof=1),
+                             lot_stored_errors.mean(axis=0), lot_stored_errors.std(axis=0, ddof=1),
                              typical_errors.mean(axis=0), typical_errors.std(axis=0, ddof=1),
                              own_errors.mean(axis=0), own_errors.std(axis=0, ddof=1),
                              untrimmed_errors.mean(axis=0), untrimmed_errors.std(axis=0, ddof=1)])
-    np.savetxt(simulator.folder / "model.csv", table, delimiter=",", fmt="%.6g",
-               header="temperature,code_mean,trim2_mean,trim2_sigma,trim1_mean,trim1_sigma,"
-                      "trim1_own_mean,trim1_own_sigma,untrimmed_mean,untrimmed_sigma",
+    np.savetxt(simulator.folder / "model.csv", rows, delimiter=",", fmt="%.6g",
+               header="temperature,code_mean,trim2_mean,trim2_sigma,trim2_curvature_mean,trim2_curvature_sigma,"
+                      "trim1_mean,trim1_sigma,trim1_stored_mean,trim1_stored_sigma,trim1_corner_mean,"
+                      "trim1_corner_sigma,trim1_own_mean,trim1_own_sigma,untrimmed_mean,untrimmed_sigma",
                comments="")
     return figures
 
@@ -474,7 +782,7 @@ def show(value):
 
 def main(arguments):
     parser = argparse.ArgumentParser(prog="python3 -m khotsense.model")
-    parser.add_argument("mode", choices=["bench", "agreement", "curve"])
+    parser.add_argument("mode", choices=["bench", "agreement", "curve", "characterise"])
     options = parser.parse_args(arguments)
     names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP")
     if missing := [name for name in names if not os.environ.get(name)]:
@@ -491,6 +799,11 @@ def main(arguments):
                 note = (f"generated by `make typical-curve` from the curve bench of signoff/khotsense.toml at {corner}: "
                         "mean code of the nominal die, 256-period window")
                 figures = curve(simulator, note)
+            elif options.mode == "characterise":
+                corner = os.environ.get("SIGNOFF_CORNER", "an unnamed corner")
+                note = (f"process point {corner}, written by the model's characterise mode: smooth code of the "
+                        "nominal die, 256-period window")
+                figures = characterise(simulator, note)
             else:
                 figures = agreement(simulator, temperature)
     except (SimulationError, ValueError, FloatingPointError, OSError) as error:

@@ -164,9 +164,9 @@ class Written:
         return folder
 
 
-CORE = " temp-sweep iptat ictat ithreshold ibias ptat_loop ctat_loop vthreshold\n" + "".join(
-    f" {t} {90e-9 + 0.3e-9 * t} {100e-9 - 0.2e-9 * t} {110e-9 - 0.2e-9 * t} 6e-8 6e-8 7e-8 {0.33 - 0.001 * t}\n"
-    for t in range(0, 72, 2))
+CORE = " temp-sweep iptat ictat imonitor ithreshold ibias ptat_loop ctat_loop vthreshold\n" + "".join(
+    f" {t} {90e-9 + 0.3e-9 * t} {100e-9 - 0.2e-9 * t} {95e-9 + 0.01e-9 * t} {110e-9 - 0.2e-9 * t} 6e-8 6e-8 7e-8 "
+    f"{0.33 - 0.001 * t}\n" for t in range(0, 72, 2))
 
 OSCILLATOR = """period_ctat 5e-06
 period_ptat 4.2e-06
@@ -270,3 +270,347 @@ def test_command_needs_signoff():
                             text=True, env={"PATH": "/usr/bin:/bin"})
     assert result.returncode == 2
     assert "SIGNOFF_DIR" in result.stderr
+
+
+# mean code over clock phases
+
+def test_mean_code_known():
+    assert model.mean_code(5e-6, 4e-6, 32) == pytest.approx(40.0, abs=1e-12)
+    assert model.mean_code(4e-6, 5e-6, 32) == pytest.approx(25.0, abs=1e-12)
+
+    # M is 161 or 162 (0.4 and 0.6); with p = 4.04 M = 161 reaches 40 for the last 0.4 of the phase
+    assert model.mean_code(5.05e-6, 4.04e-6, 32) == pytest.approx(0.4 * 39.4 + 0.6 * 40, abs=1e-9)
+    assert model.mean_code(4.04e-6, 5.05e-6, 32) < 26
+
+
+@pytest.mark.parametrize("ctat, ptat, window", [(5.05e-6, 4.04e-6, 32), (5.3e-6, 4.1e-6, 32), (4.4e-6, 3.7e-6, 256)])
+def test_mean_code_matches_conversions(ctat, ptat, window):
+    codes, _ = model.convert(ctat, ptat, window, np.random.default_rng(5), shape=(200000,))
+    assert model.mean_code(ctat, ptat, window) == pytest.approx(codes.mean(), abs=0.005)
+
+
+def test_mean_code_refuses_short_period_and_saturation():
+    with pytest.raises(ValueError, match="1.5 clocks"):
+        model.mean_code(5e-6, 1.2e-6, 32)
+    with pytest.raises(ValueError, match="saturate"):
+        model.mean_code(17e-6, 8e-6, 256)
+
+
+def test_smooth_code_known():
+    # 256 x 4.4 clocks over 3.7 clocks
+    assert model.smooth_code(4.4e-6, 3.7e-6, 256) == pytest.approx((1126.4 + 0.5) / 3.7 - 0.5, rel=1e-12)
+    assert model.smooth_code(3.7e-6, 4.4e-6, 256) == pytest.approx((947.2 + 0.5) / 4.4 - 0.5, rel=1e-12)
+    with pytest.raises(ValueError, match="1.5 clocks"):
+        model.smooth_code(5e-6, 1.2e-6, 32)
+    with pytest.raises(ValueError, match="saturate"):
+        model.smooth_code(17e-6, 8e-6, 256)
+
+
+@pytest.mark.parametrize("ctat, ptat", [(4.4e-6, 3.7e-6), (4.6e-6, 2.65e-6), (4.4e-6, 4.9e-6)])
+def test_smooth_code_is_the_mean_over_fine_position(ctat, ptat):
+    # dies whose CTAT period spreads over several PTAT periods of M
+    spread = ctat * (1 + np.linspace(-0.01, 0.01, 4001))
+    mean = model.mean_code(spread, ptat, 256) - model.smooth_code(spread, ptat, 256)
+    assert np.mean(mean) == pytest.approx(0.0, abs=0.01)
+    assert np.max(np.abs(mean)) > 0.1
+
+
+def test_ptat_for_code_inverts_the_smooth_code():
+    ctat = np.array([4.4e-6, 4.6e-6, 4.4e-6])
+    codes = np.array([304.37, 444.02, 229.5])
+    ptat = model.ptat_for_code(ctat, codes, 256)
+    assert model.smooth_code(ctat, ptat, 256) == pytest.approx(codes, rel=1e-12)
+    with pytest.raises(ValueError, match="under 1"):
+        model.ptat_for_code(ctat, [300.0, 0.5, 300.0], 256)
+
+
+def test_monitor_count_and_period():
+    run = {"period_ctat": 4.4e-6, "period_ptat": 4.66e-6, "dead_ptat": 40e-9}
+    monitor = model.Monitor(run)
+    count = monitor.count()
+    assert count == pytest.approx((1126.4 + 0.5) / 4.66 - 0.5, rel=1e-12)
+    assert monitor.period(count) == pytest.approx(4.66e-6, rel=1e-9)
+
+    # twice the current halves the ramp and keeps the dead time
+    assert monitor.period(count, 2.0) == pytest.approx(40e-9 + (4.66e-6 - 40e-9) / 2, rel=1e-9)
+
+
+# mismatch with the monitor
+
+def test_mismatch_fit_recovers_the_monitor():
+    sweep = np.arange(0.0, 71.0, 2.0)
+    nominal = 1.0 + 0.004 * sweep
+    monitor = 0.9 + 0.001 * sweep
+    x = (sweep - 35.0) / 35.0
+    truth = np.array([[0.02, -0.003, 0.011], [-0.01, 0.001, -0.004], [0.005, 0.0, 0.0]])
+    ratios = [nominal * np.exp(g + h * x) for g, h, _ in truth]
+    monitors = [monitor * np.exp(m) for _, _, m in truth]
+    coefficients, departure = model.mismatch_fit(sweep, nominal, ratios, monitor, monitors)
+    assert np.allclose(coefficients, truth, atol=1e-12)
+    assert departure < 1e-12
+    with pytest.raises(ValueError, match="monitor samples"):
+        model.mismatch_fit(sweep, nominal, ratios, monitor, monitors[:2])
+
+
+def test_draw_dies_keeps_three_coefficients():
+    truth = np.random.default_rng(4).multivariate_normal([0, 0, 0], [[1e-3, -2e-4, 8e-4], [-2e-4, 1e-4, -1e-4],
+                                                                      [8e-4, -1e-4, 9e-4]], size=30)
+    dies = model.draw_dies(truth, np.random.default_rng(1), 20000)
+    assert dies.shape == (20000, 3)
+    assert np.corrcoef(dies, rowvar=False)[0, 2] == pytest.approx(np.corrcoef(truth, rowvar=False)[0, 2], abs=0.03)
+
+
+# process of the lot
+
+def all_points():
+    return [model.point_name(process, passives) for process in ("tt", "ss", "ff", "sf", "fs")
+            for passives in ("typical", "low", "high")]
+
+
+def quadratic(axes):
+    alpha, beta, gamma = np.asarray(axes, dtype=float).T
+    return np.exp(0.1 * alpha - 0.03 * alpha ** 2 + 0.05 * beta + 0.02 * beta ** 2 + 0.01 * gamma
+                  - 0.004 * gamma ** 2 + 0.02 * alpha * gamma)
+
+
+def synthetic_lot(temperatures=model.READ_TEMPERATURES):
+    """15 points whose codes and monitor counts follow a known function of alpha, beta and gamma."""
+    points = all_points()
+    axes = np.array([model.point_axes(point) for point in points])
+    curves = code(temperatures)[None, :] * quadratic(axes)[:, None]
+    monitor = 240 * quadratic(axes) ** 1.5
+    column = [int(np.flatnonzero(temperatures == degc)[0]) for degc in (10.0, 60.0)]
+    a, b = trim.two_point(curves[:, column[0]], curves[:, column[1]])
+    table = trim.MonitorTable(points, monitor, a, b, temperatures, np.zeros_like(temperatures))
+    return table, curves
+
+
+def test_point_names_and_axes():
+    assert model.point_axes("tt") == (0, 0, 0)
+    assert model.point_axes("ss_rc_low") == (-1, 0, -1)
+    assert model.point_axes("sf_rc_high") == (0, 1, 1)
+    assert model.point_axes("fs") == (0, -1, 0)
+    assert model.point_name("ff", "high") == "ff_rc_high" and model.point_name("ff", "typical") == "ff"
+    for name in ("nokit", "tt_rc_hot", "tt_low"):
+        with pytest.raises(ValueError, match="none of"):
+            model.point_axes(name)
+
+
+def test_header_point():
+    header = ("parameters_fet_ss.spice\nparameters_res_low.spice\n.include rescap/res_low__cap_low.spice\n"
+              ".include rescap/res_low__cap_low__lin.spice\n")
+    assert model.header_point(header) == "ss_rc_low"
+    assert model.header_point(header.replace("_ss", "_tt").replace("low", "typical")) == "tt"
+    with pytest.raises(model.SimulationError, match="res low with cap high"):
+        model.header_point(header.replace("cap_low", "cap_high"))
+    with pytest.raises(model.SimulationError, match="one fet corner"):
+        model.header_point(header.replace("parameters_fet_ss.spice", ""))
+    with pytest.raises(model.SimulationError, match="no process point"):
+        model.header_point(header.replace("_ss", "_nokit"))
+
+
+def test_process_interpolates_exactly():
+    table, curves = synthetic_lot()
+    process = model.Process(table, curves)
+
+    # the points themselves, and points between them on the known function
+    axes = np.array([[0, 0, 0], [1, 0, 1], [0.5, 0, -0.3], [0, -0.7, 0.2], [-0.4, 0, 0]])
+    lot_curves, lot_counts = process.at(axes)
+    assert np.allclose(lot_curves, code(model.READ_TEMPERATURES)[None, :] * quadratic(axes)[:, None], rtol=1e-10)
+    assert np.allclose(lot_counts, 240 * quadratic(axes) ** 1.5, rtol=1e-10)
+    curve_ss, count_ss = process.point("ss_rc_low")
+    assert np.allclose(curve_ss, curves[table.points.index("ss_rc_low")]) and count_ss == table.monitor[3 + 1]
+
+
+def test_process_refuses_an_incomplete_or_inconsistent_table():
+    table, curves = synthetic_lot()
+    with pytest.raises(model.SimulationError, match="no process point"):
+        model.Process(table, curves).point("tt_rc_hot")
+    short = trim.MonitorTable(table.points[:14], table.monitor[:14], table.a[:14], table.b[:14],
+                              table.curvature_temperatures, table.curvature)
+    with pytest.raises(model.SimulationError, match="not the 15"):
+        model.Process(short, curves[:14])
+    shifted = trim.MonitorTable(table.points, table.monitor, table.a * 1.001, table.b, table.curvature_temperatures,
+                                table.curvature)
+    with pytest.raises(model.SimulationError, match="10/60 lines"):
+        model.Process(shifted, curves)
+    renamed = trim.MonitorTable(["tt_rc_warm", *table.points[1:]], table.monitor, table.a, table.b,
+                                table.curvature_temperatures, table.curvature)
+    with pytest.raises(model.SimulationError, match="none of"):
+        model.Process(renamed, curves)
+
+
+def test_draw_process_is_bounded():
+    axes = model.draw_process(np.random.default_rng(2), 20000)
+    assert axes.shape == (20000, 3)
+    assert np.all(np.abs(axes) <= 1)
+    assert np.std(axes, axis=0) == pytest.approx([0.325] * 3, abs=0.01)
+
+
+def test_process_curves_round_trip(tmp_path):
+    table, curves = synthetic_lot()
+    path = tmp_path / "process_curves.csv"
+    model.write_process_curves(path, model.READ_TEMPERATURES, table.points, curves.T, ["generated by a test"])
+    assert path.read_text().splitlines()[0] == "# generated by a test"
+    again = model.read_process_curves(path, list(reversed(table.points)))
+    assert np.allclose(again, curves[::-1], rtol=1e-8)
+
+
+@pytest.mark.parametrize("change, message", [
+    (None, "missing"),
+    (lambda text: "", "not a header"),
+    (lambda text: text.replace(",ss_rc_low,", ",ss_rc_lo,"), "are not the monitor table's"),
+    (lambda text: text.replace("\n30,", "\n30.5,"), "temperatures"),
+    (lambda text: text.replace("\n30,", "\n30,x"), "line 33"),
+    (lambda text: "\n".join(text.splitlines()[:-1]) + "\n", "temperatures"),
+    (lambda text: text.replace("\n30,", "\n30,-"), "positive"),
+])
+def test_process_curves_rejects(tmp_path, change, message):
+    table, curves = synthetic_lot()
+    path = tmp_path / "process_curves.csv"
+    if change is not None:
+        model.write_process_curves(path, model.READ_TEMPERATURES, table.points, curves.T, ["generated by a test"])
+        path.write_text(change(path.read_text()))
+    with pytest.raises(ValueError, match=message):
+        model.read_process_curves(path, table.points)
+
+
+def test_monitor_errors_of_known_dies():
+    table = trim.read_monitor_table(ROOT / "tests" / "cases" / "monitor_trim_known.csv")
+    temperatures = model.READ_TEMPERATURES
+    counts = np.array([215.0, 265.0])
+    gain = np.array([0.96, 1.04])
+    line = temperatures + trim.curvature_at(table, temperatures)
+    ratio = -0.002 + 2.5e-6 * (counts - 240)
+    a = gain * 280 / 256
+    codes = 1 / (a[:, None] / (line[None, :] + trim.KELVIN) + (ratio * a)[:, None])
+    errors = model.monitor_errors(codes, codes[:, 30], counts, table)
+    assert np.max(np.abs(errors)) < 1e-6
+
+    # the wrong count reads the die wrong away from the trim point, with the sign of the change in b/a
+    errors = model.monitor_errors(codes, codes[:, 30], counts + 20, table)
+    assert np.all(np.abs(errors[:, 30]) < 1e-6)
+    assert np.all(errors[:, -1] > 1.5) and np.all(errors[:, 0] < -1.0)
+
+
+def test_characterise_writes_the_point(tmp_path):
+    simulator = Written(tmp_path, {"core.sp": {"core.dat": CORE}, "oscillator.sp": {"oscillator.out": OSCILLATOR}})
+    figures = model.characterise(simulator, "generated by a test")
+    temperatures, codes = trim.read_curve(tmp_path / model.POINT_CURVE_NAME)
+    assert np.array_equal(temperatures, model.READ_TEMPERATURES)
+    assert figures["code_30c"] == pytest.approx(codes[30])
+
+    # the monitor run gives 256 x 5 clocks over 4.2 us
+    assert figures["monitor_count"] == pytest.approx(1280.5 / 4.2 - 0.5, rel=1e-9)
+    assert (tmp_path / model.POINT_MONITOR_NAME).read_text() == "monitor_count 304.380952\n"
+    assert (tmp_path / "monitor_30c").is_dir()
+
+
+def test_bench_stops_on_a_missing_monitor_table(tmp_path):
+    with pytest.raises(model.SimulationError, match="monitor table is missing"):
+        model.bench(Written(tmp_path, {}), curve_path=KNOWN_CURVE, table_path=tmp_path / "monitor_trim.csv")
+
+
+# characterisation of the process points
+
+def characterise_script():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("characterise", ROOT / "scripts" / "characterise.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_characterise_configuration_holds_the_15_points():
+    script = characterise_script()
+    config = script.configuration()
+    assert [corner["name"] for corner in config["corner"]] == all_points()
+    assert {corner["vdd"] for corner in config["corner"]} == {1.2}
+    low = next(corner for corner in config["corner"] if corner["name"] == "sf_rc_low")
+    assert (low["process"], low["res"], low["cap"]) == ("sf", "low", "low")
+    assert "res" not in config["corner"][0]
+    assert config["bench"][0]["command"] == "python3 -m khotsense.model characterise"
+    assert {cell["name"] for cell in config["cell"]} >= {"khot_core", "khot_timing"}
+
+
+def test_characterise_curvature_known():
+    script = characterise_script()
+    temperatures = model.READ_TEMPERATURES
+    bend = -0.4 * (temperatures - 10) * (temperatures - 60) / 625
+    codes = code(temperatures + bend)
+    assert np.allclose(script.curvature(codes), bend, atol=1e-9)
+
+
+def write_point(folder, curve=True, monitor="monitor_count 241.5\n", drawn=False):
+    folder.mkdir(parents=True)
+    if curve:
+        trim.write_curve(folder / model.POINT_CURVE_NAME, model.READ_TEMPERATURES, code(model.READ_TEMPERATURES),
+                         "generated by a test")
+    if monitor is not None:
+        (folder / model.POINT_MONITOR_NAME).write_text(monitor)
+    label = "* khot_monitor, extracted by Magic" if drawn else "* khot_monitor"
+    (folder / "cells.spice").write_text(f"{label}\n.subckt khot_monitor vdd vss mon mon_b iptat steered\n.ends\n")
+
+
+def test_characterise_reads_a_point(tmp_path):
+    script = characterise_script()
+    write_point(tmp_path / "tt")
+    codes, count = script.read_point(tmp_path / "tt")
+    assert count == 241.5 and codes[30] == pytest.approx(322.566, abs=1e-3)
+    script.check_netlist(tmp_path / "tt", "schematic")
+    with pytest.raises(script.CharacteriseError, match="configuration gives it as drawn"):
+        script.check_netlist(tmp_path / "tt", "drawn")
+
+
+@pytest.mark.parametrize("curve, monitor, message", [
+    (False, "monitor_count 241.5\n", "missing"),
+    (True, None, "missing"),
+    (True, "monitor_count x\n", "line 1"),
+    (True, "monitor_count -3\n", "not positive"),
+])
+def test_characterise_refuses_a_bad_point(tmp_path, curve, monitor, message):
+    script = characterise_script()
+    write_point(tmp_path / "tt", curve, monitor)
+    with pytest.raises(script.CharacteriseError, match=message):
+        script.read_point(tmp_path / "tt")
+
+
+def test_characterise_needs_every_point(tmp_path):
+    script = characterise_script()
+    config = tmp_path / "characterise.toml"
+    data = script.configuration()
+    config.write_text(script.toml_text(data))
+    log = tmp_path / "sim.log"
+    log.write_text("Not a sign-off. Configured netlists; runs in runs/spec\n")
+    for name in all_points()[:-1]:
+        write_point(tmp_path / "runs" / "spec" / "characterise" / name, drawn=script.monitor_source(data) == "drawn")
+    with pytest.raises(script.CharacteriseError, match="no run of process point fs_rc_high"):
+        script.build_tables(config, tmp_path / "runs", log)
+    log.write_text("characterise tt: monitor_count=241.1\n")
+    with pytest.raises(script.CharacteriseError, match="did not finish"):
+        script.build_tables(config, tmp_path / "runs", log)
+
+
+def test_characterise_writes_tables_that_the_model_reads(tmp_path):
+    script = characterise_script()
+    config = tmp_path / "characterise.toml"
+    data = script.configuration()
+    config.write_text(script.toml_text(data))
+    log = tmp_path / "sim.log"
+    log.write_text("Not a sign-off. Configured netlists; runs in runs/spec\n")
+    table, curves = synthetic_lot()
+    for point, count, points_curve in zip(table.points, table.monitor, curves):
+        folder = tmp_path / "runs" / "spec" / "characterise" / point
+        write_point(folder, monitor=f"monitor_count {count:.9g}\n", drawn=script.monitor_source(data) == "drawn")
+        trim.write_curve(folder / model.POINT_CURVE_NAME, model.READ_TEMPERATURES, points_curve, "generated by a test",
+                         digits=9)
+
+    built, built_curves, _ = script.build_tables(config, tmp_path / "runs", log)
+    script.write_tables(built, built_curves, "schematic", tmp_path)
+    assert "from its schematic" in (tmp_path / "monitor_trim.csv").read_text().splitlines()[0]
+    again, process = model.monitor_table(tmp_path / "monitor_trim.csv", tmp_path / "process_curves.csv")
+    assert again.points == table.points
+    assert np.allclose(again.monitor, table.monitor, rtol=1e-8)
+    assert np.allclose(again.ratio, table.ratio, rtol=1e-6)
+    assert np.max(np.abs(again.curvature)) < 2e-3
+    assert np.allclose(process.at([[0.5, 0, 0]])[1], 240 * quadratic([[0.5, 0, 0]]) ** 1.5, rtol=1e-6)

@@ -1,4 +1,4 @@
-* khot_core over temperature for the model, outputs held at mid-swing
+* khot_core over temperature for the model, outputs held at mid-swing, with the monitor's current beside them
 
 vsupply vdd 0 {vdd}
 vstartup vdd_startup 0 {vdd}
@@ -21,16 +21,26 @@ xrth2 rth_mid 0 0 sky130_fd_pr__res_high_po w=0.35 l=1500
 eptat iptat 0 ith 0 0.5
 ectat ictat 0 ith 0 0.5
 
+* monitor on, its output held at vth/2 like the core's, and its open ctat switch held there too
+vmon mon_source 0 {vdd}
+vmonb monb_source 0 0
+rmon mon_source mon 10k
+rmonb monb_source mon_b 10k
+xmon vdd 0 mon mon_b iptat ictat steered ictat_steered khot_monitor
+emonitor steered 0 ith 0 0.5
+ectat_steered ictat_steered 0 ith 0 0.5
+
 * comparator bias into a diode that stands in for khot_comp's input
 vibias ibias ibias_load 0
 xbias ibias_load ibias_load 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .control
 set num_threads=1
-save i(eptat) i(ectat) i(vith) i(vibias) i(vptat_return) i(vctat_return) v(ith)
+save i(eptat) i(ectat) i(emonitor) i(vith) i(vibias) i(vptat_return) i(vctat_return) v(ith)
 dc temp 0 70 2
 let iptat = i(eptat)
 let ictat = i(ectat)
+let imonitor = i(emonitor)
 let ithreshold = i(vith)
 let ibias = i(vibias)
 let ptat_loop = i(vptat_return)
@@ -38,6 +48,6 @@ let ctat_loop = i(vctat_return)
 let vthreshold = v(ith)
 set wr_singlescale
 set wr_vecnames
-wrdata core.dat iptat ictat ithreshold ibias ptat_loop ctat_loop vthreshold
+wrdata core.dat iptat ictat imonitor ithreshold ibias ptat_loop ctat_loop vthreshold
 .endc
 .end

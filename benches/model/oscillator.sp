@@ -1,5 +1,5 @@
 * oscillator periods and dead time of each phase with the real core, for the model
-* t_switch and t_stop come from the model
+* t_switch, t_stop and monitor come from the model; with monitor = 1 the second phase is the monitor's
 
 vdd vdd 0 {vdd}
 vlog vlog 0 {vdd}
@@ -20,6 +20,12 @@ rselb selb_s sel_b 10k
 rrun run_s run 10k
 rrunb runb_s run_b 10k
 
+* mon rises with sel in a monitor run and stays low otherwise
+vmon mon_s 0 pwl(0 0 {t_switch} 0 {t_switch+3n} {monitor*vdd})
+vmonb monb_s 0 pwl(0 {vdd} {t_switch} {vdd} {t_switch+3n} {vdd-monitor*vdd})
+rmon mon_s mon 10k
+rmonb monb_s mon_b 10k
+
 * core and start-up, each output current read on its way to the oscillator
 xcore vdd 0 en en_b iptat_core ictat_core ith ibias ptat_gate ctat_gate ptat_drive ctat_drive
 + ptat_bias ctat_bias ptat_return ctat_return khot_core
@@ -29,13 +35,17 @@ vctat_return ctat_return 0 0
 viptat iptat_core iptat 0
 victat ictat_core ictat 0
 
+* process monitor in both current paths, as in the top level
+xmon vdd 0 mon mon_b iptat ictat steered ictat_steered khot_monitor
+
 xcomp vdd 0 en en_b ramp vth ibias cmp khot_comp
-xtim vdd 0 en en_b iptat ictat ith sel sel_b run run_b cmp ramp vth osc khot_timing
+xtim vdd 0 en en_b steered ictat_steered ith sel sel_b run run_b cmp ramp vth osc khot_timing
 xload osc 0 0 vlog vlog oscb sky130_fd_sc_hd__inv_1
 
 .csparam vdd = {vdd}
 .csparam t_switch = {t_switch}
 .csparam t_stop = {t_stop}
+.csparam monitor = {monitor}
 
 .options method=gear
 
