@@ -549,7 +549,7 @@ def write_point(folder, curve=True, monitor="monitor_count 241.5\n", drawn=False
     if monitor is not None:
         (folder / model.POINT_MONITOR_NAME).write_text(monitor)
     label = "* khot_monitor, extracted by Magic" if drawn else "* khot_monitor"
-    (folder / "cells.spice").write_text(f"{label}\n.subckt khot_monitor vdd vss mon mon_b iptat steered\n.ends\n")
+    (folder / "cells.spice").write_text(f"{label}\n.subckt khot_monitor vdd vss mon mon_b iptat ictat steered ictat_steered\n.ends\n")
 
 
 def test_characterise_reads_a_point(tmp_path):
