@@ -304,3 +304,54 @@ seeds, and the model's nominal curves at each corner.
        after three recorded attempts.
      - function_corners and function_typical; dead_time_ctat and
        dead_time_ptat of signoff/khot_timing.toml, on the pending list.
+
+Process monitor
+---------------
+
+The process monitor changed the current paths between the core and the timing
+block. The cases below were found while it was built, by the benches named in
+them; no separate review of its plan by readers outside the design was held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 23
+     - The monitor's pass switch sat in the PTAT path alone, and its channel
+       charge rode on the ramp in the PTAT phase only: the whole-circuit code
+       at tt moved from -1.25 to -2.27 LSB against 32 x IPTAT/ICTAT, outside
+       the specification's 2 LSB, and -2.48 LSB at ff_hot.
+     - serious
+     - An identical pass switch in the CTAT path, drawn beside the first, and
+       the four straps through the monitor drawn alike in pairs. The code at
+       tt reads -1.28 LSB again (convert bench, every block extracted).
+     - function_typical and function_corners; the note on the monitor pass
+       switch's charge.
+   * - 24
+     - Judged against 32 x the mean monitor current over the mean ICTAT, the
+       monitor conversion read +3.0 LSB at ff_hot, because the monitor current
+       falls along each ramp and its path hangs other parasitics on the ramp
+       than the CTAT path.
+     - minor (the count is what the trim table stores)
+     - The monitor conversion is judged against 32 x the mean CTAT period
+       over the mean monitor period of the same run; the current figure is
+       still printed.
+     - monitor_function at every corner, and the model's rows monitor_table
+       and curve_table, which hold the stored table to the signed-off circuit.
+   * - 25
+     - One monitor count follows the lvt NMOS threshold of the CTAT sensor,
+       but b/a of the curve also follows the PMOS corner and the resistor
+       corner. The one-point trim with the monitor leaves 2.85 to 2.90 degC
+       at 3 sigma over a lot drawn across process and mismatch, inside the
+       specification's 3.0 degC and outside the project's aim of 1.5 degC.
+     - minor (the stretch row is met)
+     - None yet. Three trim methods beside the kept line were tried and did
+       no better; a second reading that follows the PMOS and resistor
+       corners would be needed, and none has been designed.
+     - trim_error_one_point (stretch); the note on the monitor trim's process
+       residual.

@@ -1,25 +1,28 @@
 # khotsense
 
-khotsense is an on-die temperature sensor for SKY130 built for a wireless sensor node that runs from an RF energy harvester and a small rechargeable cell. It converts die temperature into a count N = W x IPTAT/ICTAT using only MOS devices in subthreshold, on a supply of 1.1 to 1.5 V and under 3 uW. A PTAT beta multiplier and a CTAT VGS/R loop make the two currents, long-channel PMOS mirrors copy them out, and one relaxation oscillator turns each current into a period. The conversion control counts clocks over W CTAT periods and then counts PTAT periods over the same clocks, so the clock, the timing capacitor, the comparator threshold and the resistor sheet value cancel to first order. A two-point trim of 1/N = a/T + b at 10 and 60 degC gives the temperature.
+khotsense is an on-die temperature sensor for SKY130 built for a wireless sensor node that runs from an RF energy harvester and a small rechargeable cell. It converts die temperature into a count N = W x IPTAT/ICTAT using only MOS devices in subthreshold, on a supply of 1.1 to 1.5 V and under 3 uW. A PTAT beta multiplier and a CTAT VGS/R loop make the two currents, long-channel PMOS mirrors copy them out, and one relaxation oscillator turns each current into a period. The conversion control counts clocks over W CTAT periods and then counts PTAT periods over the same clocks, so the clock, the timing capacitor, the comparator threshold and the resistor sheet value cancel to first order. A two-point trim of 1/N = a/T + b at 10 and 60 degC gives the temperature. A process monitor, a resistor from the supply that charges the same oscillator in place of IPTAT, is read as a third conversion through the same counters and lets a one-point trim at 30 degC take each part's curve from a stored table.
 
 ```
-+------------------------------- khot_analog, drawn macro, 527.9 x 374.4 um -------------------------------+
-|                                                                                                          |
-|  +----------------- khot_core ------------------+   +------- khot_timing -------+   +--- khot_comp ---+  |
-|  | PTAT beta multiplier ---- iptat -------------+---| steering (sel) --> ramp --+---| inp             |  |
-|  | CTAT VGS/R loop --------- ictat -------------+---| cap_mim_m3_1 ramp         |   |                 |  |
-|  |                          ith ----------------+---| res_high_po --> vth ------+---| inn         out |  |
-|  | khot_startup             ibias --------------+---+---------------------------+---| ibias        |  |  |
-|  +----------------------------------------------+   | reset (cmp, run) <--------+---+-- cmp <------+  |  |
-|                                                     | osc buffer --> osc -+     |   +-----------------+  |
-|                                                     +---------------------|-----+                        |
-|  kit inverters sky130_fd_sc_hd__inv_1 on vddd: enable, sel_in, run_in in; osc_out out                    |
-+---^--------^--------^-----------------------------------------------------|------------------------------+
-    |        |        |                                                     |
-  enable   sel_in   run_in                                               osc_out
-    |        |        |                                                     |
- clk, start, window --> khot_ctrl (SystemVerilog, routed on sky130_fd_sc_hd) <+
-                        n[9:0], done; sel and run drive sel_in and run_in
++------------------------------------- khot_analog, drawn macro, 590.3 x 380.0 um --------------------------------------+
+|                                                                                                                       |
+|  +----------------- khot_core ------------------+   +- khot_monitor -+   +------- khot_timing -------+   +- khot_comp -+ |
+|  | PTAT beta multiplier ---- iptat -------------+---| pass (mon_b) --+---| steering (sel) --> ramp --+---| inp         | |
+|  | CTAT VGS/R loop --------- ictat -------------+---| pass (mon_b) --+---| cap_mim_m3_1 ramp         |   |             | |
+|  |                                              |   | vdd -> 12 Mohm |   |                           |   |             | |
+|  |                                              |   |  -> steered    |   |                           |   |             | |
+|  |                                              |   |   (mon)        |   |                           |   |             | |
+|  |                          ith ----------------+---+----------------+---| res_high_po --> vth ------+---| inn     out | |
+|  | khot_startup             ibias --------------+---+----------------+---+---------------------------+---| ibias    |  | |
+|  +----------------------------------------------+                        | reset (cmp, run) <--------+---+-- cmp <--+  | |
+|                                                                          | osc buffer --> osc -+     |   +-------------+ |
+|                                                                          +---------------------|-----+                   |
+|  kit inverters sky130_fd_sc_hd__inv_1 on vddd: enable, sel_in, run_in, mon_in in; osc_out out                         |
++---^--------^--------^--------^--------------------------------------------------------------------|-------------------+
+    |        |        |        |                                                                    |
+  enable   sel_in   run_in   mon_in                                                              osc_out
+    |        |        |        |                                                                    |
+ clk, start, window, monitor --> khot_ctrl (SystemVerilog, routed on sky130_fd_sc_hd) <-------------+
+                                 n[9:0], done; sel, run and mon drive sel_in, run_in and mon_in
 ```
 
 ## Results
@@ -48,7 +51,7 @@ The benches were also run at ten crossings of the ranges that the locked corners
 
 ## Layout
 
-Every analog block is drawn by a short gdstk script in layout/ (khot_core.py, khot_startup.py, khot_comp.py, khot_timing.py), on the shared device, strap and channel primitives of layout/devices.py, and layout/khot_analog.py joins them into one macro. Each script reads the devices of its block from the schematic and stops if one has no place. `make layout` writes the GDS files and the macro's LEF abstract under build/layout, which are never committed. In khot_core the 37 mirror units share one common-centroid array inside a ring of dummies, the beta multiplier's 2 and 24 units form a common-centroid array with dummies, and the PTAT and CTAT res_high_po segments are interdigitated in one array with end dummies. In khot_comp the input pair and the load are each common-centroid with dummies. In khot_timing the two steering paths into the ramp are drawn alike, and the threshold resistor's segments lie in one array with end dummies.
+Every analog block is drawn by a short gdstk script in layout/ (khot_core.py, khot_startup.py, khot_comp.py, khot_timing.py, khot_monitor.py), on the shared device, strap and channel primitives of layout/devices.py, and layout/khot_analog.py joins them into one macro. Each script reads the devices of its block from the schematic and stops if one has no place. `make layout` writes the GDS files and the macro's LEF abstract under build/layout, which are never committed. In khot_core the 37 mirror units share one common-centroid array inside a ring of dummies, the beta multiplier's 2 and 24 units form a common-centroid array with dummies, and the PTAT and CTAT res_high_po segments are interdigitated in one array with end dummies. In khot_comp the input pair and the load are each common-centroid with dummies. In khot_timing the two steering paths into the ramp are drawn alike, and the threshold resistor's segments lie in one array with end dummies. In khot_monitor the two pass switches sit side by side in one orientation, and the 44 resistor segments lie in one array with end dummies.
 
 | Cell | Size (um) | DRC (Magic full, KLayout deck) | LVS (netgen, parallel units merged) | Extracted wiring | Row on the cell alone |
 |---|---|---|---|---|---|
@@ -56,11 +59,12 @@ Every analog block is drawn by a short gdstk script in layout/ (khot_core.py, kh
 | khot_startup | 56.1 x 36.0 | no violation | 37 devices, 23 nets match | 195 fF | (with khot_core) |
 | khot_comp | 84.4 x 62.2 | no violation | 34 devices, 18 nets match | 333 fF | offset sigma 3.49 / 3.56 / 3.41 mV |
 | khot_timing | 94.9 x 327.5 | no violation | 47 devices, 25 nets match | 233 fF | dead time 1.11 / 3.67 / 0.50 % (CTAT), missed |
-| khot_analog | 527.9 x 374.4 | no violation | 133 devices, 66 nets match | 4241 fF | CTAT period 4.77 / 3.60 / 6.33 us, PTAT period 4.16 / 4.24 / 3.10 us |
+| khot_monitor | 41.6 x 316.9 | no violation | 48 devices, 8 ports match | 50 fF | leak into the PTAT path 0.0014 / 0.0014 / 0.0028 %, pass-switch drop 0.70 / 10.9 / 0.11 mV |
+| khot_analog | 590.3 x 380.0 | no violation | 324 devices, 8 ports match | 4633 fF | CTAT period 4.94 / 3.73 / 6.54 us, PTAT period 4.31 / 4.40 / 3.21 us, monitor period 5.18 / 5.39 / 3.46 us |
 
-Figures are at tt / ss_cold / ff_hot, from `signoff run` of signoff/khot_core.toml, khot_comp.toml, khot_timing.toml and khot_analog.toml (through `make signoff`), each of kind analog. khot_core, khot_comp and khot_analog give SIGNOFF PASS; khot_timing gives SIGNOFF OPEN with its dead-time rows on the pending list. In signoff/khotsense.toml the four leaf cells carry their layout keys, so every bench simulates their extraction. The macro has a configuration of its own, because a listed parent hides its children's layout; it also runs the LEF check. Planted layout faults: a core mirror unit without its gate contact, and crossed iptat and ictat straps in the macro, each fail LVS.
+Figures are at tt / ss_cold / ff_hot, from `signoff run` of signoff/khot_core.toml, khot_comp.toml, khot_timing.toml, khot_monitor.toml and khot_analog.toml, each of kind analog. khot_core, khot_comp, khot_monitor and khot_analog give SIGNOFF PASS; khot_timing gives SIGNOFF OPEN with its dead-time rows on the pending list. In signoff/khotsense.toml the five leaf cells carry their layout keys, so every bench simulates their extraction. The macro has a configuration of its own, because a listed parent hides its children's layout; it also runs the LEF check. Planted layout faults: a core mirror unit without its gate contact, and the two straps into the timing block crossed in the macro, each fail LVS.
 
-The macro places the blocks in one row (khot_startup, khot_core, khot_timing, khot_comp and six kit inverters between tap cells) under met3 trunks, and its seven pins (vdda, vddd, vss, enable, sel_in, run_in, osc_out) are met3 bars at the left edge, near the top. The datasheet gives their functions.
+The macro places the blocks in one row (khot_startup, khot_core, khot_monitor, khot_timing, khot_comp and eight kit inverters between tap cells) under met3 trunks, and its eight pins (vdda, vddd, vss, enable, sel_in, run_in, mon_in, osc_out) are met3 bars at the left edge, near the top. The core's two currents reach the timing block through the monitor on four straps drawn alike in pairs. The datasheet gives their functions.
 
 ![Floor plan of khot_analog](doc/plots/khot_analog_layout.png)
 
@@ -72,22 +76,23 @@ The macro places the blocks in one row (khot_startup, khot_core, khot_timing, kh
 | circuits/khot_startup.spice | diode-chain start-up with one injection and one release path for each loop |
 | circuits/khot_comp.spice | two-stage continuous-time comparator with hysteresis |
 | circuits/khot_timing.spice | timing capacitor, reset, steering and dump switches, threshold resistor, output buffer |
-| circuits/khot_analog.spice | the analog macro: the four blocks and the kit inverters at the logic interface, with the core's output currents joined to the oscillator |
-| circuits/khot_top.spice | the level that joins the four blocks and the kit inverters at the logic interface, with the core's output currents on ports of their own so that a bench can read them; included by the benches, not a cell |
+| circuits/khot_monitor.spice | process monitor: a pass switch in each current path and the monitor resistor from the supply |
+| circuits/khot_analog.spice | the analog macro: the five blocks and the kit inverters at the logic interface, with the core's output currents joined to the oscillator through the monitor |
+| circuits/khot_top.spice | the level that joins the five blocks and the kit inverters at the logic interface, with the core's output currents on ports of their own so that a bench can read them; included by the benches, not a cell |
 | rtl/khot_ctrl.sv | conversion control |
 | flow/ | the OpenROAD flow of the control on sky130hd (configuration, constraints and the script that runs and times it) |
 | benches/logic/ | the control's self-checking testbench, its reference model and the reset test, run by benches/logic/run.py |
-| benches/model/*.sp | the model's block decks (core over temperature, oscillator with the real core, noise) |
+| benches/model/*.sp | the model's block decks (core and monitor current over temperature, oscillator with the real core and its monitor phase, noise) |
 | benches/*.sp | sign-off benches, one ngspice deck each |
 | benches/blocks/*.sp | block benches, run with `make block-NAME CORNER=tt` |
 | benches/cosim/khot_ctrl_cosim.sv | the control's wrapper for ngspice's d_cosim with Icarus Verilog |
 | khotsense/ | the figures that the benches print (measure.py, post.py), the trim procedure (trim.py) and the model of 1,000 dies (model.py) |
 | doc/datasheet.md | the datasheet |
-| layout/ | gdstk scripts of the four analog blocks and the macro, their shared primitives, and the Magic script that writes the macro's LEF |
+| layout/ | gdstk scripts of the five analog blocks and the macro, their shared primitives, and the Magic script that writes the macro's LEF |
 | signoff/ | the locked limits, the sign-off configurations of the whole sensor and of the drawn cells, and the pending list |
-| scripts/ | model headers of each corner, the gm/ID table sweep, the crossings run and the plots of the code, the trim error and the layout |
+| scripts/ | model headers of each corner, the gm/ID table sweep, the crossings run, the characterisation of the process points and the plots of the code, the trim error and the layout |
 | tests/ | unit tests of the measurements and scripts, their inputs (tests/cases/) and the planted faults (tests/faults/) |
-| tables/ | gm/ID tables of nfet_01v8_lvt and pfet_01v8_lvt, generated by `make tables`, and the stored typical curve of the one-point trim, generated by `make typical-curve` |
+| tables/ | gm/ID tables of nfet_01v8_lvt and pfet_01v8_lvt, generated by `make tables`, the stored typical curve of the one-point trim, generated by `make typical-curve`, and the monitor table and process curves of the one-point trim with the monitor, generated by `make characterise` |
 | doc/design_review.rst | the cases found in review, their fixes and the runs that cover them |
 | doc/crossings.md | the benches at the crossings of the ranges, generated by `make crossings` |
 | doc/notes/ | one note for each design failure met, with its cause and fix |
@@ -106,4 +111,4 @@ One command builds everything, runs the unit tests, runs `signoff run` on each c
 
     make check
 
-CI runs `.ci/run`, which installs the system packages and then calls `make check`. On this machine's 8 cores `make signoff` took 18 minutes (work tree, 2026-12-22), within CI's aim of 30 minutes; CI adds the package installation and the unit tests, about a minute each. In that run the sign-off of khotsense takes 15 minutes: 12 for its rows and 3 for its planted faults. Its rows spend about 95 CPU-minutes: the whole-circuit conversions 40 (13 runs of up to 4 minutes, at ff_hot the longest, each ending when done rises), the headroom bench 31 (30 mismatch samples at ss_cold and 30 at ff_hot), the model 8 (three corners of about 3 minutes, beside 30 core samples each) and the control's flow and the agreement run 3 each. The four layout configurations take under a minute each. Outside CI, `make crossings` runs the benches at the crossings of the ranges (about 6 minutes on 8 cores), `make plots` and `make layout-plot` remake the plots, `python3 -m khotsense.trim` reads codes after a trim (see the datasheet), and `make block-NAME CORNER=tt` runs one block bench.
+CI runs `.ci/run`, which installs the system packages and then calls `make check`. On this machine's 8 cores `make signoff` took 18 minutes (work tree, 2026-12-22), within CI's aim of 30 minutes; CI adds the package installation and the unit tests, about a minute each. In that run the sign-off of khotsense takes 15 minutes: 12 for its rows and 3 for its planted faults. Its rows spend about 95 CPU-minutes: the whole-circuit conversions 40 (13 runs of up to 4 minutes, at ff_hot the longest, each ending when done rises), the headroom bench 31 (30 mismatch samples at ss_cold and 30 at ff_hot), the model 8 (three corners of about 3 minutes, beside 30 core samples each) and the control's flow and the agreement run 3 each. The four layout configurations take under a minute each. Outside CI, `make crossings` runs the benches at the crossings of the ranges (about 6 minutes on 8 cores), `make plots` and `make layout-plot` remake the plots, `make characterise` remakes the monitor table and process curves (15 process points of the model's curve and monitor, about 11 minutes with 3 jobs), `python3 -m khotsense.trim` reads codes after a trim (see the datasheet), and `make block-NAME CORNER=tt` runs one block bench.

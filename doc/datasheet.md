@@ -1,6 +1,6 @@
 # khotsense temperature sensor
 
-khotsense is an all-MOS temperature sensor for SKY130, built for a wireless sensor node that runs from an RF energy harvester and a small rechargeable cell. It works from one supply of 1.1 to 1.5 V over 0 to 70 degC, draws under 3 uW while it converts, and reads the die temperature as a count N = W x IPTAT/ICTAT, where W is a window of 32 or 256 oscillator periods. After a two-point trim at 10 and 60 degC the temperature follows from 1/N = a/T + b, with T in kelvin.
+khotsense is an all-MOS temperature sensor for SKY130, built for a wireless sensor node that runs from an RF energy harvester and a small rechargeable cell. It works from one supply of 1.1 to 1.5 V over 0 to 70 degC, draws under 3 uW while it converts, and reads the die temperature as a count N = W x IPTAT/ICTAT, where W is a window of 32 or 256 oscillator periods. After a two-point trim at 10 and 60 degC the temperature follows from 1/N = a/T + b, with T in kelvin. A process monitor, read through the same oscillator and counters, lets a one-point trim at 30 degC take the part's curve from a stored table.
 
 ## Design
 
@@ -8,13 +8,16 @@ Two self-biased loops in weak inversion make the currents. A beta multiplier of 
 
 One relaxation oscillator turns each current into a period. The selected current charges a cap_mim_m3_1 timing capacitor, and a two-stage comparator with hysteresis resets it when the ramp reaches a threshold made by a CTAT copy across res_high_po. The CTAT period is therefore C R_th times a mirror ratio and follows the passives alone. The control (khot_ctrl, SystemVerilog) first counts clocks M over W CTAT periods and then counts PTAT periods over the same M clocks. The clock period, the capacitor, the comparator threshold and the resistor sheet value appear in both periods and cancel to first order. The oscillator's dead time (the comparator's delay past the threshold and the reset) adds to both periods and does not cancel, and the model carries it. The comparator's feed-forward capacitor takes the ramp's current into the first stage's diode near the top of the ramp and leads the trip by about C/gm, which cancels most of the delay at tt and ff_hot but not at ss_cold (see the oscillator figures below).
 
+The process monitor (khot_monitor) sits in both current paths between the core and the timing block. In a normal conversion two identical 6/0.5 um pass switches carry IPTAT and ICTAT through it, so both phases carry the same switch charge on the ramp. In the second phase of a monitor conversion both switches open and a chain of 44 res_high_po segments (about 12 Mohm) charges the ramp from the supply instead of IPTAT. The monitor count is then N_mon = W x Tctat / Tmonitor, about W x VDD x R_ctat / (R_monitor x VGS) at the CTAT sensor's operating point, because Tctat is C VH / ICTAT and the monitor period is close to R_monitor C VH / VDD. The capacitor, the threshold and the comparator's offset cancel to first order, the resistor sheet value cancels against the CTAT loop's resistor, and the supply is the tester's 1.2 V at the trim. What is left is the VGS of the lvt CTAT sensor, whose threshold sets b/a of the curve and moves with process.
+
 | Block | Contents | View in the figures below |
 |---|---|---|
 | khot_core | PTAT beta multiplier, CTAT loop, output mirrors (6 PTAT and 5 CTAT units to the oscillator, 6 CTAT units for the threshold) with 6/0.5 um output switches, power-down | extracted layout, 192.9 x 146.9 um |
 | khot_startup | diode-chain start-up, one injection and one release path for each loop | extracted layout, 56.1 x 36.0 um |
 | khot_comp | two-stage continuous-time comparator, PMOS input pair of two 10/1 um units a side and NMOS load, both common-centroid with dummies, 32 x 32 um feed-forward capacitor, switched-sink hysteresis | extracted layout, 84.4 x 62.2 um |
 | khot_timing | 21 x 21 um timing capacitor (0.88 pF drawn), reset one-shot, steering and dump switches drawn alike for both phases, 2.99 Mohm threshold resistor in one array with end dummies, osc pulse stretcher | extracted layout, 94.9 x 327.5 um |
-| khot_analog | the four analog blocks and six kit inverters (sky130_fd_sc_hd__inv_1) at the logic interface in one drawn macro, with a LEF abstract | extracted layout, 527.9 x 374.4 um |
+| khot_monitor | two 6/0.5 um pass switches, one in each current path, and a 44-segment res_high_po chain from the supply with a switch at each end, in one array with end dummies | extracted layout, 41.6 x 316.9 um |
+| khot_analog | the five analog blocks and eight kit inverters (sky130_fd_sc_hd__inv_1) at the logic interface in one drawn macro, with a LEF abstract | extracted layout, 590.3 x 380.0 um |
 | khot_ctrl | conversion control | RTL in Icarus; routed on sky130_fd_sc_hd by the OpenROAD flow |
 
 ## Ports
@@ -26,24 +29,26 @@ One relaxation oscillator turns each current into a period. The selected current
 | enable | in | High runs the sensor. Low powers down every analog block and resets the logic asynchronously; the reset is released on clk. It must be low while the supply ramps. |
 | start | in | a rising edge, synchronised to clk, requests one conversion |
 | window | in | 0 selects 32 periods, 1 selects 256; sampled when a conversion is accepted |
+| monitor | in | 1 makes the conversion a monitor conversion; sampled with window |
 | n[9:0] | out | result, loaded at the end of a conversion and held until the next one ends; 0 marks a timed-out or saturated conversion |
 | done | out | low in reset and during the settle wait; rises when the sensor is ready, falls when a start is accepted, rises again when n is loaded |
 
 ## Analog macro
 
-khot_analog (circuits/khot_analog.spice, drawn by layout/khot_analog.py) holds every analog block and the kit inverters that buffer the logic signals, so an integrator places one hard macro beside the routed control. `make layout` writes build/layout/khot_analog.gds and its LEF abstract build/layout/khot_analog.lef (Magic's `lef write`, CLASS BLOCK). The blocks sit in one row, left to right: khot_startup, khot_core, khot_timing, khot_comp and the six inverters between tap cells. Their ports reach met3 trunks above the row through met4 columns, and the macro's pins are met3 bars that enter at the left edge, near the top.
+khot_analog (circuits/khot_analog.spice, drawn by layout/khot_analog.py) holds every analog block and the kit inverters that buffer the logic signals, so an integrator places one hard macro beside the routed control. `make layout` writes build/layout/khot_analog.gds and its LEF abstract build/layout/khot_analog.lef (Magic's `lef write`, CLASS BLOCK). The blocks sit in one row, left to right: khot_startup, khot_core, khot_monitor, khot_timing, khot_comp and the eight inverters between tap cells. The core's two output currents reach the timing block through the monitor, on four straps drawn alike in pairs (iptat and ictat into the monitor, steered and ictat_steered out of it). Their ports reach met3 trunks above the row through met4 columns, and the macro's pins are met3 bars that enter at the left edge, near the top.
 
 | Pin | Direction | Function |
 |---|---|---|
 | vdda | power | analog supply, 1.1 to 1.5 V |
-| vddd | power | supply of the six interface inverters, the logic's supply |
+| vddd | power | supply of the eight interface inverters, the logic's supply |
 | vss | ground | common ground; the core's resistor returns join it inside |
 | enable | in | from the logic; high runs the analog blocks |
 | sel_in | in | from the control's sel: low selects the CTAT current, high the PTAT current |
 | run_in | in | from the control's run: low holds the ramp in reset |
+| mon_in | in | from the control's mon: high opens both pass switches of the monitor and charges the ramp from the monitor resistor in the second phase; it must be low while enable is low |
 | osc_out | out | one pulse per oscillator period, to the control |
 
-The macro is 527.9 x 374.4 um (197,645 um2). `signoff run signoff/khot_analog.toml` (through `make signoff`) passes DRC in Magic's full rules and the KLayout deck, LVS against circuits/khot_analog.spice (133 devices after netgen merges parallel units, 66 nets), extraction (4,241 fF of wiring) and the LEF check, and simulates the macro alone from its extraction: the CTAT period is 4.77, 3.60 and 6.33 us and the PTAT period 4.16, 4.24 and 3.10 us at tt, ss_cold and ff_hot, with sel and run driven through the logic pins (the project's rows: CTAT period at most 9 us, PTAT period at least 1.5 us). A planted fault that crosses the iptat and ictat straps fails its LVS.
+The macro is 590.3 x 380.0 um (224,307 um2). `signoff run signoff/khot_analog.toml` passes DRC in Magic's full rules and the KLayout deck, LVS against circuits/khot_analog.spice (324 devices and 8 ports match), extraction (4,633 fF of wiring) and the LEF check, and simulates the macro alone from its extraction: the CTAT period is 4.94, 3.73 and 6.54 us, the PTAT period 4.31, 4.40 and 3.21 us and the monitor period 5.18, 5.39 and 3.46 us at tt, ss_cold and ff_hot, with sel, run and mon driven through the logic pins (the project's rows: CTAT period at most 9 us, PTAT and monitor periods at least 1.5 us). A planted fault that crosses the two straps into the timing block fails its LVS. These figures come from the runs of the two sign-off configurations on the present layout, 2026-12-22.
 
 ![Floor plan of khot_analog](plots/khot_analog_layout.png)
 
@@ -53,11 +58,13 @@ After enable rises the control waits 256 clocks for both loops to settle and the
 
 | State | sel | run | Ends when |
 |---|---|---|---|
-| ready | 0 | 0 | a start edge is accepted (done falls, window is sampled) |
+| ready | 0 | 0 | a start edge is accepted (done falls, window and monitor are sampled) |
 | ctat_warm | 0 | 1 | the first CTAT period ends; edges seen in its first four clocks are left over from the last PTAT phase and discarded |
 | ctat_count | 0 | 1 | W more CTAT periods end; M holds the clocks counted |
 | ptat_warm | 1 | 0 for four clocks, then 1 | the first PTAT period ends; edges seen while run is low are discarded |
 | ptat_count | 1 | 1 | M clocks have passed; the PTAT periods counted are loaded into n and done rises |
+
+A monitor conversion runs the same states. The control's output mon rises with sel at the end of ctat_count and falls when the control returns to ready, so the second phase counts monitor periods over the M clocks of the CTAT phase and n holds the monitor count. With monitor low, mon stays low and the conversion is exactly the normal one.
 
 Every wait for an oscillator edge is bounded by the 12-bit clock counter. A counter that saturates (M beyond 4095 clocks, or more than 1023 PTAT periods) ends the conversion with n = 0. The osc pulse toggles a flip-flop of its own, and the toggle crosses into the clk domain through a two-stage synchroniser, which follows every period of 1.5 clocks or longer.
 
@@ -69,11 +76,13 @@ Every figure below comes from one run of `signoff run signoff/khotsense.toml` (t
 
 | Figure | Condition | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|
-| error after the two-point trim at 10 and 60 degC, with quantization of the reading and of both trim readings, largest of mean + 3 sigma over 0 to 70 degC (degC) | W = 256, 1.2 V, 1,000 dies | at most 3.0 | 1.74 | 1.90 | 1.04 | model |
-| error after a one-point trim at 30 degC on the stored typical curve, the same (degC) | W = 256, 1.2 V, 1,000 dies | at most 3.0 (stretch) | 2.78 | 5.63 (missed) | 8.86 (missed) | model |
-| the same for the nominal die alone (degC) | W = 256, 1.2 V | | 2.17 | 4.78 | 8.09 | model |
-| error after a one-point trim at 30 degC on the same corner's own nominal curve, which a production test cannot know (degC) | W = 256, 1.2 V, 1,000 dies | | 2.78 | 3.02 | 1.85 | model |
-| error before trim, against the stored typical curve (degC) | W = 256, 1.2 V, 1,000 dies | | 13.0 | 24.9 | 30.3 | model |
+| error after the two-point trim at 10 and 60 degC, with quantization of the reading and of both trim readings, largest of mean + 3 sigma over 0 to 70 degC (degC) | W = 256, 1.2 V, 1,000 dies | at most 3.0 | 1.68 | 1.78 | 0.91 | model |
+| the same with the typical curvature of the monitor table taken off each reading, the project's own (degC) | W = 256, 1.2 V, 1,000 dies | at most 3.0 | 0.76 | 0.94 | 1.04 | model |
+| error after a one-point trim at 30 degC with the process monitor, across process and mismatch, with the typical curvature taken off (degC) | W = 256, 1.2 V, 1,000 dies, each with its own process point | at most 3.0 (stretch) | 2.87 | 2.90 | 2.85 | model |
+| the same for the nominal die of the corner alone (degC) | W = 256, 1.2 V | | 0.52 | 2.67 | 2.71 | model |
+| error after a one-point trim at 30 degC on the stored typical curve alone, across process and mismatch (degC) | W = 256, 1.2 V, 1,000 dies, each with its own process point | | 7.72 | 7.72 | 7.73 | model |
+| the same on the corner's own process with mismatch, as printed before the monitor (degC) | W = 256, 1.2 V, 1,000 dies | | 2.62 | 5.55 | 8.36 | model |
+| error before trim, against the stored typical curve (degC) | W = 256, 1.2 V, 1,000 dies | | 12.7 | 25.0 | 29.6 | model |
 | residual of the two-point fit over 0 to 70 degC, before quantization (degC) | 1.2 V, DC, outputs at mid-swing | at most 2.0 | 0.51 | 0.40 | 0.63 | extracted |
 | the same over 30 mismatch samples, the project's own (degC) | tt, 1.2 V | at most 2.0 | 0.46 to 0.58 | | | extracted |
 | resolution, one LSB as temperature, worst over 0 to 70 degC (degC/LSB) | W = 256 | at most 0.8 | 0.53 | 0.62 | 0.45 | extracted |
@@ -81,9 +90,11 @@ Every figure below comes from one run of `signoff run signoff/khotsense.toml` (t
 | ratio shift from 1.1 to 1.5 V, as temperature (degC) | tt, DC | at most 3.0 | 0.85 | | | extracted |
 | spread of IPTAT/ICTAT, sigma/mean over 30 mismatch samples, the project's own stretch row | 27 degC | at most 0.02 (stretch) | 0.029 (missed) | | | extracted |
 
-The error after the two-point trim comes from the quantization of the three conversions (the reading and the two trim readings), from the fit residual and from the oscillator's dead time, which moves with temperature and adds to the curvature (the model takes the dead time at 0, 35 and 70 degC from its oscillator decks). The model was not rerun with its terms removed one at a time on this design. The jitter estimate of 78 to 137 ppm rms of a count window is under 0.1 LSB at W = 256. Before trim the spread of the ratio (2.9%, almost all of it a gain) and the process spread between the corners read as 13 to 30 degC at 3 sigma, so every part needs its trim.
+The error after the two-point trim comes from the quantization of the three conversions (the reading and the two trim readings), from the fit residual and from the oscillator's dead time, which moves with temperature and adds to the curvature (the model takes the dead time at 0, 35 and 70 degC from its oscillator decks). The model was not rerun with its terms removed one at a time on this design. The jitter estimate of 78 to 136 ppm rms of a count window is under 0.1 LSB at W = 256. Before trim the spread of the ratio (2.9%, almost all of it a gain) and the process spread between the corners read as 13 to 30 degC at 3 sigma against the stored typical curve, so every part needs its trim.
 
-The one-point trim stores one typical curve for every die (tables/typical_curve.csv, the nominal die at tt, written by `make typical-curve`), as a production trim must. Its figure is the stretch row of the specification. Within the typical corner it is 2.78 degC; at ss_cold and ff_hot the corners' curves differ from the stored one mainly in b/a, which one reading cannot tell from a gain, and the nominal die alone errs 4.78 and 8.09 degC. The figure on each corner's own curve is printed for comparison only. A process monitor read through the same counter is the planned remedy.
+The one-point trim with the monitor is the stretch row of the specification, and it is met, narrowly: 2.85 to 2.90 degC at 3 sigma, worst at 70 degC, against the aim of 1.5 degC that the project set itself. Without the monitor the stored typical curve alone gives 7.7 degC over the same lot, because the corners' curves differ from the stored one mainly in b/a, which one reading cannot tell from a gain. The monitor count follows the lvt NMOS threshold of the CTAT sensor, but b/a also follows the PMOS corner and the resistor corner, which the count sees less (the design note on the monitor trim's process residual gives the split and the trim methods tried). One die in 1,000 at each corner lies outside the table's span with its margin and is trimmed on the extended line, where a production test would reject it. The two-point figures with the curvature taken off show what the table's typical curvature is worth on a die whose a and b are known.
+
+Every model figure in this section is from `signoff sim signoff/khotsense.toml model` at the three corners on the present design (2026-12-22), every analog block extracted, with the monitor table and process curves of the `make characterise` run on the same design.
 
 ### Conversion
 
@@ -95,8 +106,8 @@ The one-point trim stores one typical curve for every die (tables/typical_curve.
 | conversion time, start to done (ms) | W = 32 | at most 0.6 | 0.306 | 0.232 | 0.404 | extracted |
 | the same over 5 mismatch samples, the project's own (ms) | W = 32, ff_hot | at most 0.6 | | | 0.384 to 0.421 | extracted |
 | the same at 3 sigma over 30 mismatch samples, from each die's oscillating periods through the control's sequence, the project's own (ms) | W = 32, ff_hot | at most 0.6 | | | 0.404 mean, 0.429 at +3 sigma | extracted, `signoff sim signoff/khotsense.toml headroom --corner ff_hot --samples 30` on the present bench |
-| code at 27 degC, mean over clock phases | W = 256, 1.2 V, nominal die | | 293 | 263 | 334 | model |
-| jitter estimate of a count window, CTAT / PTAT (ppm rms) | W = 256, .noise | | 93 / 120 | 78 / 124 | 137 / 117 | model (an estimate from .noise) |
+| code at 27 degC, mean over clock phases | W = 256, 1.2 V, nominal die | | 293 | 262 | 334 | model |
+| jitter estimate of a count window, CTAT / PTAT (ppm rms) | W = 256, .noise | | 92 / 119 | 78 / 123 | 136 / 116 | model (an estimate from .noise) |
 
 The code error of a conversion includes the truncation of the count, which alone lies between 0 and -1 LSB. A 256-period conversion takes about 7.8 times as long as a 32-period one (514 against 66 oscillator periods), about 2.4 ms at tt and 3.2 ms at ff_hot. These two figures are scaled from the 32-period conversion times, not simulated. The conversion time at 3 sigma comes from the headroom bench, which runs the whole analog circuit with each die's mismatch (core and comparator) for a few periods of each phase and adds the control's sequence: 65 CTAT periods, one PTAT period and a fixed 18 us of synchronisers and handshakes, which is set so that the nominal die at ff_hot gives 0.400 ms against 0.4005 ms from its whole conversion (headroom and convert benches, ff_hot, every analog block extracted).
 
@@ -108,8 +119,8 @@ The code error of a conversion includes the truncation of the count, which alone
 | trip of the nominal comparator against the threshold, the project's own (mV) | every corner | -5 to 5 | -1.04 | -1.81 | +0.24 | extracted |
 | dead time, from the ramp crossing the threshold (or its peak, where the comparator trips below it) to the end of the reset, CTAT / PTAT, the project's own rows of the timing block (% of the period) | timing block and comparator with the core's currents as sources | at most 1 | 1.11 / 1.37 (missed) | 3.67 / 3.58 (missed) | 0.50 / 1.18 (missed) | extracted, `signoff run signoff/khot_timing.toml` |
 | the same in ns | the same | | 44 / 46 | 107 / 116 | 28 / 32 | extracted, the same run |
-| dead time, CTAT / PTAT (ns) | at the corner's temperature, 1.2 V, real core | | 43 / 45 | 48 / 46 | 43 / 46 | model's oscillator deck, extracted |
-| comparator trip against the threshold while oscillating, CTAT / PTAT (mV) | the same | | -1.8 / -0.6 | +6.5 / +0.7 | -2.4 / -5.0 | model's oscillator deck, extracted |
+| dead time, CTAT / PTAT / monitor (ns) | at the corner's temperature, 1.2 V, real core (the monitor at 30 degC) | | 42 / 44 / 41 | 47 / 44 / 39 | 45 / 46 / 42 | model's oscillator deck, extracted |
+| comparator trip against the threshold while oscillating, CTAT / PTAT (mV) | the same | | -1.4 / -0.9 | +3.3 / +4.3 | -2.3 / -5.0 | model's oscillator deck, extracted |
 | mean output current of the worse phase while oscillating, against the same die's DC current at VH/2, the project's own (%) | ss_cold, 30 mismatch samples | at most 0.3 | | 0.097 to 0.250 | | extracted, `signoff sim signoff/khotsense.toml headroom --corner ss_cold --samples 30` on the present bench |
 | drop of the worse output current held at VH + 60 mV against VH/2, the project's own (%) | the same | at most 2 | | 1.35 to 1.44 | | extracted, the same run |
 
@@ -152,6 +163,21 @@ Readings and codes may be decimals. The command stops with a message and a non-z
 
     python3 -m khotsense.trim --point 30:N30 --curve tables/typical_curve.csv CODE [CODE ...]
 
+The one-point trim with the monitor takes one normal conversion N30 and one monitor conversion COUNT, both with the 256-period window, at 30 degC and 1.2 V:
+
+    python3 -m khotsense.trim --point 30:N30 --monitor COUNT CODE [CODE ...]
+
+It reads the monitor table (tables/monitor_trim.csv, or `--table FILE`), fits b/a of the table's 15 process points as a line in the monitor count, takes r = b/a at the die's count, puts the line 1/N = a (1/T + r) through N30, and takes the table's typical curvature off each reading. A monitor count outside the span of the table's counts widened by 6% (3 sigma of the monitor's own mismatch) is an error, as are a missing or garbled count and a missing, garbled or inconsistent table. With `--table` and two points the two-point trim takes the curvature off too.
+
+`make characterise` makes the two tables outside CI: it runs the model's nominal curve and monitor count at tt, ss, ff, sf and fs, each with res and cap typical, low and high together, at 1.2 V with every drawn cell extracted, and writes tables/monitor_trim.csv (each point's monitor count and the a and b of its line through 10 and 60 degC, and the tt curve's departure from its own line, the typical curvature) and tables/process_curves.csv (each point's code at every degree), each with a comment line that names the run. The model holds the table against its own simulation at each sign-off corner's process point (the project's rows monitor_table and curve_table), so a changed circuit fails the sign-off until the tables are remade.
+
+| Process point, 1.2 V | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| monitor count at 30 degC, W = 256 | 246.8 | 225.3 | 273.1 | 292.7 | 202.3 |
+| b/a of the 10/60 degC line (1/K) | -0.002012 | -0.001881 | -0.002131 | -0.002104 | -0.001906 |
+
+The figures are the nominal die's, res and cap typical, from the `make characterise` run recorded in the table's first line. Along ss to ff and along fs to sf the count and b/a move together, but sf reads a higher count than ff with a smaller b/a, and the resistor corners move b/a by about 4% for 2.5% of count; the line through all 15 points is what the trim uses.
+
 ## Model
 
 khotsense/model.py is the model of the sensor at one corner. The model bench simulates its blocks at that corner through the sign-off's own models and netlists, with all four drawn analog blocks from their extraction:
@@ -162,7 +188,7 @@ khotsense/model.py is the model of the sensor at one corner. The model bench sim
 
 Each die is then converted through the control's sequence with a uniform clock phase at the first edge of each phase: M = ceil(W Tctat/Tclk - phase), N = floor((M + phase')/(Tptat/Tclk)). The trim readings at 10 and 60 degC (or 30 degC) are conversions of their own, so they carry their own quantization and jitter. The figure is the largest of |mean| + 3 sigma of the error over the dies, taken at each degree from 0 to 70 degC.
 
-The one-point trim scales the stored typical curve, the same table at every corner, and that is the figure of the stretch row. The model does not draw process within a corner; each corner is judged on its own nominal process with mismatch. It also prints the one-point figure on the corner's own nominal curve and the error of the nominal die alone, for comparison.
+The one-point figures draw process as well as mismatch. Each die gets a process point on three axes, tt to ff (ss at -1), tt to sf (fs at -1) and res and cap together (low at -1, high at +1), each normal with the kit's corners at 3 sigma and drawn again beyond them, and its nominal curve and monitor count are interpolated between the 15 points of the process curves. They are scaled by this run's own nominal curve and count over the table's at the corner's own process point, and then carry the die's mismatch. The core deck holds the monitor too, so each of the 30 seeds gives the monitor's current against ICTAT beside the ratio's gain and slope, and the dies are drawn from the three together (the monitor's spread is 1.83 to 1.90% and its correlation with the gain about 0.68, through the shared ICTAT mirror). Each die's monitor count is a conversion of its own through the control's sequence at 30 degC, from the oscillator deck run with the second phase on the monitor. Its trim is the monitor trim of khotsense/trim.py on the stored table. The two-point figure of the specification keeps each corner's own process with mismatch, as before.
 
 ## Plots
 
