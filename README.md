@@ -27,27 +27,31 @@ khotsense is an on-die temperature sensor for SKY130 built for a wireless sensor
 
 ## Results
 
-The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the design, the ports, the analog macro, the conversion sequence, the trim procedure and every figure with its source. All four analog blocks are drawn, and every transistor figure comes from their extracted layouts (capacitance only), with the kit inverters at the logic interface from the kit's netlist. The figures below come from `signoff run signoff/khotsense.toml` (through `make signoff`, as CI runs it) on the present design, run on 2026-12-22. The corners are tt (tt, 1.2 V, 27 degC), ss_cold (ss, 1.1 V, 0 degC, res and cap low) and ff_hot (ff, 1.5 V, 70 degC, res and cap high), and every limit is the specification's unless the row says otherwise.
+The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the design, the ports, the analog macro, the conversion sequence, the trim procedure and every figure with its source. All five analog blocks are drawn, and every transistor figure comes from their extracted layouts (capacitance only), with the kit inverters at the logic interface from the kit's netlist. The figures below come from `signoff run signoff/khotsense.toml` in a run of .ci/run on a clean clone of the present design, 2026-12-22. The corners are tt (tt, 1.2 V, 27 degC), ss_cold (ss, 1.1 V, 0 degC, res and cap low) and ff_hot (ff, 1.5 V, 70 degC, res and cap high), and every limit is the specification's unless the row says otherwise.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| trim_error, after the two-point trim, 1,000 dies, W = 256, 1.2 V (degC, 3 sigma) | at most 3.0 | 1.74 | 1.90 | 1.04 | model |
-| trim_error_one_point, stretch, on the stored typical curve (degC, 3 sigma) | at most 3.0 | 2.78 | 5.63 | 8.86 | model |
+| trim_error, after the two-point trim, 1,000 dies, W = 256, 1.2 V (degC, 3 sigma) | at most 3.0 | 1.68 | 1.78 | 0.91 | model |
+| the same with the typical curvature taken off, the project's own (degC, 3 sigma) | at most 3.0 | 0.76 | 0.94 | 1.04 | model |
+| trim_error_one_point, stretch, one-point trim with the process monitor, 1,000 dies across process and mismatch (degC, 3 sigma) | at most 3.0 | 2.87 | 2.90 | 2.85 | model |
 | agreement, model code less transistor code, W = 32 (LSB) | -1 to 1 | 0.00 | | | model and extracted |
-| function, code against 32 x IPTAT/ICTAT of the converting core (LSB) | -2 to 2 | -1.25 | -0.17 | -0.49 | extracted |
-| conversion time, W = 32 (ms) | at most 0.6 | 0.306 | 0.232 | 0.404 | extracted |
-| the same at 3 sigma over 30 mismatch samples, the project's own (ms) | at most 0.6 | | | 0.429 | extracted |
-| analog power during conversion (uW) | at most 3 (stretch 2) | 1.57 | | | extracted |
+| function, code against 32 x IPTAT/ICTAT of the converting core (LSB) | -2 to 2 | -1.28 | -0.18 | -0.48 | extracted |
+| conversion time, W = 32 (ms) | at most 0.6 | 0.315 | 0.238 | 0.416 | extracted |
+| the same at 3 sigma over 30 mismatch samples, the project's own (ms) | at most 0.6 | | | 0.440 | extracted |
+| analog power during conversion (uW) | at most 3 (stretch 2) | 1.56 | | | extracted |
+| monitor conversion, code against 32 x the CTAT over the monitor period of the same run, the project's own (LSB) | -2 to 2 | -0.41 | -0.12 | -0.61 | extracted |
+| monitor conversion time, W = 32 / analog power, the project's own (ms / uW) | at most 0.6 / at most 3 | 0.316 / 1.48 | 0.239 | 0.416 | extracted |
+| monitor table against this run at the corner's process point, the project's own (%) | -1 to 1 | 0.00 | 0.00 | 0.00 | model |
 | residual of the two-point fit, before quantization (degC) | at most 2.0 | 0.51 | 0.40 | 0.63 | extracted |
 | resolution, W = 256 (degC/LSB) | at most 0.8 | 0.53 | 0.62 | 0.45 | extracted |
 | start-up from a 100 us ramp, every corner / 30 samples at ss_cold (us) | at most 200 | 133.4 | 156.0 / 160.1 | 137.0 | extracted |
 | comparator offset, sigma of 30 samples, the project's own (mV) | at most 6 | 3.49 | 3.56 | 3.41 | extracted |
 | logic bench failures / unknown bits after reset | 0 | 0 / 0 | | | RTL in Icarus |
-| setup / hold slack, slow and fast Liberty, 5% derate (ns); routing, antenna and placement violations | at least 0; 0 | 6.19 / 0.25; 0 | | | OpenROAD flow |
+| setup / hold slack, slow and fast Liberty, 5% derate (ns); routing, antenna and placement violations | at least 0; 0 | 6.12 / 0.26; 0 | | | OpenROAD flow |
 
-Every row of the specification is met except its two stretch rows: the one-point trim on one stored typical curve (5.63 and 8.86 degC at ss_cold and ff_hot, because the corners' curves differ from the typical one in b/a, which one reading cannot tell from a gain; a process monitor is the planned remedy) and the project's stretch row on the spread of IPTAT/ICTAT (0.029 against 0.02; the design note on the ratio spread's sizing). Two rows of the project's own miss and stay on signoff/pending, which CI prints after every run: the dead time of each phase, which the timing block's sign-off holds to 1% of the period. With the drawn comparator it is 1.1 to 1.4% at tt, 0.5 to 1.2% at ff_hot and 3.6 to 3.7% at ss_cold (`signoff run signoff/khot_timing.toml`), after three recorded attempts (the design note on the comparator's delay from its drawn wiring); the code rows above carry its effect and hold.
+Every row of the specification is met, its stretch row on the one-point trim included: with the process monitor the one-point trim at 30 degC errs 2.85 to 2.90 degC at 3 sigma over a lot drawn across the kit's process corners and mismatch, against 7.7 degC on the stored typical curve alone. It misses the project's aim of 1.5 degC, because b/a follows the PMOS and resistor corners as well as the lvt NMOS threshold that the monitor count reads (the design note on the monitor trim's process residual). The project's stretch row on the spread of IPTAT/ICTAT misses (0.029 against 0.02; the design note on the ratio spread's sizing). Two rows of the project's own miss and stay on signoff/pending, which CI prints after every run: the dead time of each phase, which the timing block's sign-off holds to 1% of the period. With the drawn comparator it is 1.1 to 1.4% at tt, 0.5 to 1.2% at ff_hot and 3.6 to 3.7% at ss_cold (`signoff run signoff/khot_timing.toml`), after three recorded attempts (the design note on the comparator's delay from its drawn wiring); the code rows above carry its effect and hold.
 
-The benches were also run at ten crossings of the ranges that the locked corners do not cover. `make crossings` runs them outside CI and writes doc/crossings.md. Its last run (2026-12-22, on commit 83e524b, every analog block extracted) met every row of the specification at every crossing that runs its bench. The project's headroom rows, which are set at ss_cold, missed at three crossings: the oscillating current fell 0.34 to 0.36% below the DC one at ff, 1.1 V, 70 degC with res and cap high, at ff, 1.5 V, 70 degC with res and cap low and at fs, 1.2 V, 27 degC (against 0.3%), and at ff, 1.5 V, 70 degC with res and cap low the current held at VH + 60 mV fell 3.6% (against 2%). Their cause has not been analysed, and they are listed on signoff/pending. The headroom bench, run at ff_hot for the conversion time over 30 samples, also prints top drops above 2% on 9 dies (up to 83%), which no row judges there and whose cause was not found.
+The benches were also run at ten crossings of the ranges that the locked corners do not cover. `make crossings` runs them outside CI and writes doc/crossings.md. Its last run (2026-12-22, on commit e8966b9, every analog block extracted) met every row of the specification at every crossing that runs its bench, and the monitor conversion met its rows at the six ss and ff crossings. The project's headroom rows, which are set at ss_cold, missed at three crossings: the oscillating current fell 0.33 to 0.37% below the DC one at ff, 1.1 V, 70 degC with res and cap high, at ff, 1.5 V, 70 degC with res and cap low and at fs, 1.2 V, 27 degC (against 0.3%), and at ff, 1.5 V, 70 degC with res and cap low the current held at VH + 60 mV fell 3.65% (against 2%). Their cause has not been analysed, and they are listed on signoff/pending. The power stretch row, set at tt, reads up to 2.68 uW at the 1.5 V crossings and gates nothing. The headroom bench, run at ff_hot for the conversion time over 30 samples, also prints top drops above 2% on some dies, which no row judges there and whose cause was not found.
 
 ## Layout
 
@@ -111,4 +115,4 @@ One command builds everything, runs the unit tests, runs `signoff run` on each c
 
     make check
 
-CI runs `.ci/run`, which installs the system packages and then calls `make check`. On this machine's 8 cores `make signoff` took 18 minutes (work tree, 2026-12-22), within CI's aim of 30 minutes; CI adds the package installation and the unit tests, about a minute each. In that run the sign-off of khotsense takes 15 minutes: 12 for its rows and 3 for its planted faults. Its rows spend about 95 CPU-minutes: the whole-circuit conversions 40 (13 runs of up to 4 minutes, at ff_hot the longest, each ending when done rises), the headroom bench 31 (30 mismatch samples at ss_cold and 30 at ff_hot), the model 8 (three corners of about 3 minutes, beside 30 core samples each) and the control's flow and the agreement run 3 each. The four layout configurations take under a minute each. Outside CI, `make crossings` runs the benches at the crossings of the ranges (about 6 minutes on 8 cores), `make plots` and `make layout-plot` remake the plots, `make characterise` remakes the monitor table and process curves (15 process points of the model's curve and monitor, about 11 minutes with 3 jobs), `python3 -m khotsense.trim` reads codes after a trim (see the datasheet), and `make block-NAME CORNER=tt` runs one block bench.
+CI runs `.ci/run`, which installs the system packages and then calls `make check`. On this machine's 8 cores a run of .ci/run on a clean clone took 32 minutes (2026-12-22), two over CI's aim of 30 minutes. In that run the sign-off of khotsense took 28 minutes: 20 for its rows and 8 for its four planted faults, of which the monitor's reruns the model at every corner. Its rows spend about 140 CPU-minutes, most of them in the whole-circuit conversions (16 runs of up to 5 minutes, normal and monitor conversions, at ff_hot the longest), the headroom bench (30 mismatch samples at ss_cold and 30 at ff_hot) and the model (three corners of about 5 minutes, beside 30 core samples each). The benches have not been made faster since the monitor was added, so the run is over its aim. The four layout configurations take under a minute each. Outside CI, `make crossings` runs the benches at the crossings of the ranges (about 6 minutes on 8 cores), `make plots` and `make layout-plot` remake the plots, `make characterise` remakes the monitor table and process curves (15 process points of the model's curve and monitor, about 11 minutes with 3 jobs), `python3 -m khotsense.trim` reads codes after a trim (see the datasheet), and `make block-NAME CORNER=tt` runs one block bench.

@@ -70,7 +70,7 @@ Every wait for an oscillator edge is bounded by the 12-bit clock counter. A coun
 
 ## Characteristics
 
-Every figure below comes from one run of `signoff run signoff/khotsense.toml` (through `make signoff`, 2026-12-22) on the present design, unless the row names another run, and each row names its source. "Extracted" means all four analog blocks (khot_core, khot_startup, khot_comp and khot_timing) from their extracted layouts (capacitance only), with the kit inverters of the logic interface from the kit's netlist. "Model" means khotsense/model.py on its own block simulations of that run, which hold the same extracted cells. The corners are tt (tt, 1.2 V, 27 degC), ss_cold (ss, 1.1 V, 0 degC, res and cap low) and ff_hot (ff, 1.5 V, 70 degC, res and cap high). The model and the residual take every corner's process and passives at 1.2 V. Each limit is the specification's unless the row is marked as the project's own.
+Every figure below comes from one run of `signoff run signoff/khotsense.toml` (in a run of .ci/run on a clean clone, 2026-12-22) on the present design, unless the row names another run, and each row names its source. "Extracted" means all five analog blocks (khot_core, khot_startup, khot_comp, khot_timing and khot_monitor) from their extracted layouts (capacitance only), with the kit inverters of the logic interface from the kit's netlist. "Model" means khotsense/model.py on its own block simulations of that run, which hold the same extracted cells. The corners are tt (tt, 1.2 V, 27 degC), ss_cold (ss, 1.1 V, 0 degC, res and cap low) and ff_hot (ff, 1.5 V, 70 degC, res and cap high). The model and the residual take every corner's process and passives at 1.2 V. Each limit is the specification's unless the row is marked as the project's own.
 
 ### Temperature error
 
@@ -100,16 +100,19 @@ Every model figure in this section is from `signoff sim signoff/khotsense.toml m
 
 | Figure | Condition | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|
-| code against 32 x IPTAT/ICTAT of the converting core, each current averaged over its own phase (LSB) | W = 32 | -2 to 2 | -1.25 (n = 36) | -0.17 (n = 27) | -0.49 (n = 65) | extracted |
-| the same over 5 mismatch samples, the project's own (LSB) | W = 32, tt | -2 to 2 | -1.80 to -0.52 | | | extracted |
+| code against 32 x IPTAT/ICTAT of the converting core, each current averaged over its own phase (LSB) | W = 32 | -2 to 2 | -1.28 (n = 36) | -0.18 (n = 27) | -0.48 (n = 65) | extracted |
+| the same over 5 mismatch samples, the project's own (LSB) | W = 32, tt | -2 to 2 | -1.18 to -0.70 | | | extracted |
 | model code less transistor code (LSB) | W = 32, tt | -1 to 1 | 0.00 (model 36, transistors 36) | | | model and extracted |
-| conversion time, start to done (ms) | W = 32 | at most 0.6 | 0.306 | 0.232 | 0.404 | extracted |
-| the same over 5 mismatch samples, the project's own (ms) | W = 32, ff_hot | at most 0.6 | | | 0.384 to 0.421 | extracted |
-| the same at 3 sigma over 30 mismatch samples, from each die's oscillating periods through the control's sequence, the project's own (ms) | W = 32, ff_hot | at most 0.6 | | | 0.404 mean, 0.429 at +3 sigma | extracted, `signoff sim signoff/khotsense.toml headroom --corner ff_hot --samples 30` on the present bench |
+| conversion time, start to done (ms) | W = 32 | at most 0.6 | 0.315 | 0.238 | 0.416 | extracted |
+| the same over 5 mismatch samples, the project's own (ms) | W = 32, ff_hot | at most 0.6 | | | 0.393 to 0.422 | extracted |
+| the same at 3 sigma over 30 mismatch samples, from each die's oscillating periods through the control's sequence, the project's own (ms) | W = 32, ff_hot | at most 0.6 | | | 0.409 mean, 0.440 at +3 sigma | extracted |
 | code at 27 degC, mean over clock phases | W = 256, 1.2 V, nominal die | | 293 | 262 | 334 | model |
+| monitor conversion, code against 32 x the mean CTAT period over the mean monitor period of the same run, the project's own (LSB) | W = 32 | -2 to 2 | -0.41 (n = 30) | -0.12 (n = 22) | -0.61 (n = 60) | extracted |
+| monitor conversion time, start to done, the project's own (ms) | W = 32 | at most 0.6 | 0.316 | 0.239 | 0.416 | extracted |
+| analog power during a monitor conversion, the project's own (uW) | W = 32, 1.2 V, 27 degC | at most 3 | 1.48 | | | extracted |
 | jitter estimate of a count window, CTAT / PTAT (ppm rms) | W = 256, .noise | | 92 / 119 | 78 / 123 | 136 / 116 | model (an estimate from .noise) |
 
-The code error of a conversion includes the truncation of the count, which alone lies between 0 and -1 LSB. A 256-period conversion takes about 7.8 times as long as a 32-period one (514 against 66 oscillator periods), about 2.4 ms at tt and 3.2 ms at ff_hot. These two figures are scaled from the 32-period conversion times, not simulated. The conversion time at 3 sigma comes from the headroom bench, which runs the whole analog circuit with each die's mismatch (core and comparator) for a few periods of each phase and adds the control's sequence: 65 CTAT periods, one PTAT period and a fixed 18 us of synchronisers and handshakes, which is set so that the nominal die at ff_hot gives 0.400 ms against 0.4005 ms from its whole conversion (headroom and convert benches, ff_hot, every analog block extracted).
+The code error of a conversion includes the truncation of the count, which alone lies between 0 and -1 LSB. A 256-period conversion takes about 7.8 times as long as a 32-period one (514 against 66 oscillator periods), about 2.5 ms at tt and 3.2 ms at ff_hot. These two figures are scaled from the 32-period conversion times, not simulated. The conversion time at 3 sigma comes from the headroom bench, which runs the whole analog circuit with each die's mismatch (core and comparator) for a few periods of each phase and adds the control's sequence: 65 CTAT periods, one PTAT period and a fixed 18 us of synchronisers and handshakes, which was set on the design before the monitor so that the nominal die at ff_hot gave 0.400 ms against 0.4005 ms from its whole conversion (headroom and convert benches, ff_hot, every analog block extracted); it was not set again.
 
 ### Oscillator
 
@@ -130,7 +133,7 @@ The dead time adds to both periods and moves the count by about N (td/Tctat - td
 
 | Figure | Condition | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|
-| analog supply power during a conversion (uW) | 1.2 V, 27 degC | at most 3 (stretch 2) | 1.57 | | | extracted |
+| analog supply power during a conversion (uW) | 1.2 V, 27 degC | at most 3 (stretch 2) | 1.56 | | | extracted |
 | start-up, both loops settled and the start-up released, from the start of a 100 us supply ramp (us) | every corner | at most 200 | 133.4 | 156.0 | 137.0 | extracted |
 | the same over 30 mismatch samples (us) | ss_cold | at most 200 | | 148.9 to 160.1 | | extracted |
 | restart after enable on a steady supply, the project's own (us) | every corner | at most 200 | 42.8 | 55.1 | 64.7 | extracted |
@@ -139,7 +142,7 @@ The dead time adds to both periods and moves the count by about N (td/Tctat - td
 | loop overshoot after a current step, PTAT / CTAT (%) | every corner | at most 20 | 0.0 / 0.0 | 0.0 / 0.0 | 0.0 / 0.0 | extracted |
 | analog current with enable low, the project's own (nA) | every corner | at most 10 | 0.14 | 0.10 | 2.91 | extracted |
 
-The specification judges power at tt alone; the convert bench gives 1.64 uW at ss_cold and 2.03 uW at ff_hot. The settle wait of 256 clocks covers the restart at every corner.
+The specification judges power at tt alone; the convert bench gives 1.64 uW at ss_cold and 2.02 uW at ff_hot. The settle wait of 256 clocks covers the restart at every corner.
 
 ### Control
 
@@ -147,11 +150,11 @@ The specification judges power at tt alone; the convert bench gives 1.64 uW at s
 |---|---|---|---|
 | mismatches of the self-checking testbench against the reference model of the control | 0 | 0 | RTL in Icarus |
 | output bits unknown after reset | 0 | 0 | RTL in Icarus |
-| worst setup slack, ss_n40C_1v28 and ff_n40C_1v56, 5% derate (ns) | at least 0 | 6.19 | routed on sky130_fd_sc_hd (OpenROAD) |
-| worst hold slack, the same (ns) | at least 0 | 0.25 | routed on sky130_fd_sc_hd (OpenROAD) |
+| worst setup slack, ss_n40C_1v28 and ff_n40C_1v56, 5% derate (ns) | at least 0 | 6.12 | routed on sky130_fd_sc_hd (OpenROAD) |
+| worst hold slack, the same (ns) | at least 0 | 0.26 | routed on sky130_fd_sc_hd (OpenROAD) |
 | routing, antenna and placement violations | 0 | 0 | routed on sky130_fd_sc_hd (OpenROAD) |
 
-The kit has no Liberty below 1.28 V, so the control is timed at ss_n40C_1v28, and its 1 us clock period leaves the margin for 1.1 V. The worst setup path is the osc toggle into the clk domain, which the constraints bound at 10 ns like every crossing. The control holds 76 flip-flops and 492 cells after synthesis.
+The kit has no Liberty below 1.28 V, so the control is timed at ss_n40C_1v28, and its 1 us clock period leaves the margin for 1.1 V. The worst setup path is the osc toggle into the clk domain, which the constraints bound at 10 ns like every crossing. The control holds 78 flip-flops and 500 cells after synthesis.
 
 ## Trim
 
