@@ -115,4 +115,4 @@ One command builds everything, runs the unit tests, runs `signoff run` on each c
 
     make check
 
-CI runs `.ci/run`, which installs the system packages and then calls `make check`. On this machine's 8 cores a run of .ci/run on a clean clone took 32 minutes (2026-12-22), two over CI's aim of 30 minutes. In that run the sign-off of khotsense took 28 minutes: 20 for its rows and 8 for its four planted faults, of which the monitor's reruns the model at every corner. Its rows spend about 140 CPU-minutes, most of them in the whole-circuit conversions (16 runs of up to 5 minutes, normal and monitor conversions, at ff_hot the longest), the headroom bench (30 mismatch samples at ss_cold and 30 at ff_hot) and the model (three corners of about 5 minutes, beside 30 core samples each). The benches have not been made faster since the monitor was added, so the run is over its aim. The four layout configurations take under a minute each. Outside CI, `make crossings` runs the benches at the crossings of the ranges (about 6 minutes on 8 cores), `make plots` and `make layout-plot` remake the plots, `make characterise` remakes the monitor table and process curves (15 process points of the model's curve and monitor, about 11 minutes with 3 jobs), `python3 -m khotsense.trim` reads codes after a trim (see the datasheet), and `make block-NAME CORNER=tt` runs one block bench.
+CI runs `.ci/run`, which installs the system packages and then calls `make check`. On this machine's 8 cores a run of .ci/run on a clean clone took 33 minutes (2026-12-22, commit 0914699), three over CI's aim of 30 minutes. In that run the sign-off of khotsense took 28 minutes: 21 for its rows and 7 for its four planted faults, of which the monitor's reruns the model at every corner. Its rows spend about 140 CPU-minutes, most of them in the whole-circuit conversions (16 runs of up to 5 minutes, normal and monitor conversions, at ff_hot the longest), the headroom bench (30 mismatch samples at ss_cold and 30 at ff_hot) and the model (three corners of about 5 minutes, beside 30 core samples each). The benches have not been made faster since the monitor was added, so the run is over its aim. The four layout configurations take under a minute each. Outside CI, `make crossings` runs the benches at the crossings of the ranges (about 6 minutes on 8 cores), `make plots` and `make layout-plot` remake the plots, `make characterise` remakes the monitor table and process curves (15 process points of the model's curve and monitor, about 11 minutes with 3 jobs), `python3 -m khotsense.trim` reads codes after a trim (see the datasheet), and `make block-NAME CORNER=tt` runs one block bench.
