@@ -36,7 +36,7 @@ deps:
 
 build: deps corners cosim layout curve
 
-test: deps
+test: deps layout
 	$(PYTHON) -m pytest -q tests
 
 # every configuration is run and the pending list printed before the status is returned
@@ -88,16 +88,18 @@ layout:
 	$(PYTHON) layout/khot_timing.py --out build/layout/khot_timing.gds
 	$(PYTHON) layout/khot_monitor.py --out build/layout/khot_monitor.gds
 	$(PYTHON) layout/khot_analog.py --out build/layout/khot_analog.gds
-	rm -f build/layout/khot_analog.lef
+	rm -f build/layout/khot_analog.lef build/layout/khot_analog_magic.lef
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/khot_analog_lef.tcl \
 	  > build/layout/khot_analog_lef.log 2>&1 < /dev/null || { tail -20 build/layout/khot_analog_lef.log; exit 1; }
-	test -s build/layout/khot_analog.lef || { tail -20 build/layout/khot_analog_lef.log; exit 1; }
+	test -s build/layout/khot_analog_magic.lef || { tail -20 build/layout/khot_analog_lef.log; exit 1; }
+	$(PYTHON) layout/lef_obstruct.py --lef build/layout/khot_analog_magic.lef --gds build/layout/khot_analog.gds \
+	  --cell khot_analog --out build/layout/khot_analog.lef
 
 layout-plot: layout
 	$(PYTHON) scripts/plot_layout.py --gds build/layout/khot_core.gds --cell khot_core --out doc/plots/khot_core_layout.png
 	$(PYTHON) scripts/plot_layout.py --gds build/layout/khot_startup.gds --cell khot_startup --size 5.5 4.3 \
 	  --out doc/plots/khot_startup_layout.png
-	$(PYTHON) scripts/plot_layout.py --gds build/layout/khot_comp.gds --cell khot_comp --size 7.5 5.5 --out doc/plots/khot_comp_layout.png
+	$(PYTHON) scripts/plot_layout.py --gds build/layout/khot_comp.gds --cell khot_comp --size 7.5 3.2 --out doc/plots/khot_comp_layout.png
 	$(PYTHON) scripts/plot_layout.py --gds build/layout/khot_timing.gds --cell khot_timing --size 3.6 9.5 \
 	  --out doc/plots/khot_timing_layout.png
 	$(PYTHON) scripts/plot_layout.py --gds build/layout/khot_monitor.gds --cell khot_monitor --size 2.4 9.5 \

@@ -9,15 +9,28 @@
 * 1.5 v, where the ctat period of a 3 sigma slow die at ff_hot comes near 7 us
 .param t_phase = {vdd > 1.4 ? 36u : 44u}
 
+* then the same transient holds the outputs with run low, so the self-biased loops keep their running state:
+* both at vh/2, then the ctat output at vh + 60 mV while sel steers it to the dump, then the ptat output likewise.
+* The output on the ramp's side stays at vh/2, because with the ramp held above vth the comparator and the
+* reset oscillate on some dies. Each top is reached over 10 us, which disturbs vth less than a step, and
+* every hold lasts 30 us and is read over its last 5 us.
+.param t_hold = {2*t_phase}
+.param t_ctat_top = {t_hold + 30u}
+.param t_ctat_end = {t_ctat_top + 40u}
+.param t_sel = {t_ctat_end + 2u}
+.param t_ptat_top = {t_sel + 1u}
+.param t_stop = {t_ptat_top + 40u}
+
 * supplies and enable, high from the start so that the operating point holds the running loops
 vanalog vdda 0 {vdd}
 vlogic vddd 0 {vdd}
 venable enable_source 0 {vdd}
 renable enable_source enable 10k
 
-* ctat phase, then ptat phase with run low for 2 us, 2 ns edges through 10 kohm
-vsel sel_source 0 pwl(0 0 {t_phase} 0 {t_phase+2n} {vdd})
-vrun run_source 0 pwl(0 0 2u 0 {2u+2n} {vdd} {t_phase} {vdd} {t_phase+2n} 0 {t_phase+2u} 0 {t_phase+2u+2n} {vdd})
+* ctat phase, then ptat phase with run low for 2 us, then the holds, 2 ns edges through 10 kohm
+vsel sel_source 0 pwl(0 0 {t_phase} 0 {t_phase+2n} {vdd} {t_sel} {vdd} {t_sel+2n} 0)
+vrun run_source 0 pwl(0 0 2u 0 {2u+2n} {vdd} {t_phase} {vdd} {t_phase+2n} 0 {t_phase+2u} 0 {t_phase+2u+2n} {vdd}
++ {t_hold} {vdd} {t_hold+2n} 0)
 rsel sel_source sel_in 10k
 rrun run_source run_in 10k
 vmon mon_source 0 0
@@ -32,15 +45,22 @@ viptat iptat_core iptat 0
 victat ictat_core ictat 0
 xosc_load osc_out 0 0 vddd vddd osc_load sky130_fd_sc_hd__inv_1
 
-* outputs held at vh/2 for the dc reading, after the monitor's pass switches as the ramp sees them,
-* through 1 tohm while the oscillator runs (under 1 pa)
-ehold_ptat hold_ptat 0 xtop.vth 0 0.5
-ehold_ctat hold_ctat 0 xtop.vth 0 0.5
-rhold_ptat hold_ptat steered 1e12
-rhold_ctat hold_ctat xtop.ictat_steered 1e12
+* outputs held after the monitor's pass switches as the ramp sees them, at vh/2 with lift at 0 and at
+* vh + 60 mV with lift at 1, through 1 ohm once held and 1 tohm while the oscillator runs (under 1 pa).
+* The operating point takes the dc values, both outputs held at vh/2.
+vheld held 0 dc 1 pwl(0 0 {t_hold} 0 {t_hold+2n} 1)
+vlift_ctat lift_ctat 0 dc 0 pwl(0 0 {t_ctat_top} 0 {t_ctat_top+10u} 1 {t_ctat_end} 1 {t_ctat_end+2u} 0)
+vlift_ptat lift_ptat 0 dc 0 pwl(0 0 {t_ptat_top} 0 {t_ptat_top+10u} 1)
+bhold_ptat hold_ptat 0 v = v(xtop.vth)*(1 + v(lift_ptat))/2 + 0.06*v(lift_ptat)
+bhold_ctat hold_ctat 0 v = v(xtop.vth)*(1 + v(lift_ctat))/2 + 0.06*v(lift_ctat)
+bgrip_ptat steered hold_ptat i = v(steered, hold_ptat)*(1e-12 + v(held))
+bgrip_ctat xtop.ictat_steered hold_ctat i = v(xtop.ictat_steered, hold_ctat)*(1e-12 + v(held))
 
 .csparam vdd = {vdd}
 .csparam t_phase = {t_phase}
+.csparam t_ctat_top = {t_ctat_top}
+.csparam t_ctat_end = {t_ctat_end}
+.csparam t_stop = {t_stop}
 
 * at the default reltol the mean current moved by up to 0.3% with the time step
 .options method=gear reltol=1e-4
@@ -48,7 +68,6 @@ rhold_ctat hold_ctat xtop.ictat_steered 1e12
 .control
 set num_threads=1
 save osc_out xtop.ramp xtop.vth i(viptat) i(victat)
-let t_stop = 2*t_phase
 tran 2n $&t_stop 0 10n
 let half = 0.5*vdd
 let t_ptat = t_phase + 2u
@@ -67,9 +86,23 @@ if tc3 > t_phase
   echo "error: fewer than three ctat periods before the ptat phase"
 end
 
-* the same die with both outputs held at vh/2
-alter rhold_ptat = 1
-alter rhold_ctat = 1
+* held currents over the last 5 us of each hold and the 5 us before
+let half_from = t_ctat_top - 5e-6
+let half_early = t_ctat_top - 10e-6
+let ctat_from = t_ctat_end - 5e-6
+let ctat_early = t_ctat_end - 10e-6
+let ptat_from = t_stop - 5e-6
+let ptat_early = t_stop - 10e-6
+meas tran ictat_half avg i(victat) from=$&half_from to=$&t_ctat_top
+meas tran iptat_half avg i(viptat) from=$&half_from to=$&t_ctat_top
+meas tran ictat_top avg i(victat) from=$&ctat_from to=$&t_ctat_end
+meas tran iptat_top avg i(viptat) from=$&ptat_from to=$&t_stop
+meas tran ictat_half_early avg i(victat) from=$&half_early to=$&half_from
+meas tran iptat_half_early avg i(viptat) from=$&half_early to=$&half_from
+meas tran ictat_top_early avg i(victat) from=$&ctat_early to=$&ctat_from
+meas tran iptat_top_early avg i(viptat) from=$&ptat_early to=$&ptat_from
+
+* the same die at its dc operating point with both outputs held at vh/2
 op
 let ictat_dc = i(victat)
 let iptat_dc = i(viptat)
@@ -100,17 +133,22 @@ let t_ctat_us = 1e6*t_ctat
 let t_ptat_us = 1e6*t_ptat
 print conversion_est_ms t_ctat_us t_ptat_us
 
-* the same die held at vh + 60 mV, the 3 sigma trip with margin
-let top_gain = 1 + 0.06/vh_dc
-alter ehold_ptat gain = $&top_gain
-alter ehold_ctat gain = $&top_gain
-op
-let ctat_top_drop_pct = 100*(1 - i(victat)/op1.ictat_dc)
-let ptat_top_drop_pct = 100*(1 - i(viptat)/op1.iptat_dc)
+* the held readings: the top drop of each output, how far each reading still moved over its last 10 us,
+* and how far the dc operating point lies from the held transient at vh/2
+let ctat_top_drop_pct = 100*(1 - tran1.ictat_top/tran1.ictat_half)
+let ptat_top_drop_pct = 100*(1 - tran1.iptat_top/tran1.iptat_half)
 let top_drop_pct = ctat_top_drop_pct
 if ptat_top_drop_pct > top_drop_pct
   let top_drop_pct = ptat_top_drop_pct
 end
-print top_drop_pct ctat_top_drop_pct ptat_top_drop_pct
+let ctat_half_drift = abs(tran1.ictat_half/tran1.ictat_half_early - 1)
+let ptat_half_drift = abs(tran1.iptat_half/tran1.iptat_half_early - 1)
+let ctat_top_drift = abs(tran1.ictat_top/tran1.ictat_top_early - 1)
+let ptat_top_drift = abs(tran1.iptat_top/tran1.iptat_top_early - 1)
+compose drifts values ctat_half_drift ptat_half_drift ctat_top_drift ptat_top_drift
+let hold_drift_pct = 100*vecmax(drifts)
+compose shifts values abs(ictat_dc/tran1.ictat_half-1) abs(iptat_dc/tran1.iptat_half-1)
+let op_shift_pct = 100*vecmax(shifts)
+print top_drop_pct ctat_top_drop_pct ptat_top_drop_pct hold_drift_pct op_shift_pct
 .endc
 .end

@@ -56,8 +56,7 @@ let t_ptat = (tp4 - tp1)/3
 let ratio_error_pct = 100*(t_ctat*cur_ctat/(t_ptat*cur_ptat) - 1)
 
 * dead time, from the ramp crossing vth to the fall of rst, in the third period of each phase
-* the feed-forward can trip the comparator just below vth, and then the dead time starts at the
-* ramp's peak
+* where the comparator trips below vth, the dead time starts at the ramp's peak
 meas tran ac when v(ramp)=0.1 rise=3 td=2u
 meas tran rc when v(xtim.rst)=half fall=1 td=$&ac
 meas tran peak_c max v(ramp) from=$&ac to=$&rc

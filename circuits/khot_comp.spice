@@ -45,14 +45,6 @@ xnc s2 en x2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 p
 xps0 s2 pbias vsw vsw sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xps1 s2 pbias vsw vsw sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* slope feed-forward
-* the ramp current through this cap into the diode leads the trip by about c/gm1,
-* which cancels most of the lag of both stages and speeds the release after reset.
-* 32 um, because the drawn wiring of n1 and s2 roughly doubled the lag that 17.5 um was sized for:
-* at 17.5 um the extracted dead time of 170 to 210 ns on the 2.8 us ptat period at ff_hot put the
-* 32-period code 2.4 lsb low. the cap loads the ramp only near the top, where the diode conducts
-xff inp n2 sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-
 * hysteresis sink, a quarter of the bias, about 8 mv
 xnh hys ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xsh n1 out hys vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -1,9 +1,20 @@
 .subckt khot_timing vdd vss en en_b iptat ictat ith sel sel_b run run_b cmp ramp vth osc
 
-* timing capacitor, 0.88 pf drawn: the comparator's input pair and feed-forward cap and the drawn
-* ramp wiring add about 1 pf, and a 32-period conversion at ff_hot must end within 0.6 ms
-* with the 3 sigma comparator offset, which moves the threshold by about 8%
-xct ramp vss sky130_fd_pr__cap_mim_m3_1 w=21 l=21
+* timing capacitor, about 0.9 pf drawn in two halves, with the comparator's input pair and the ramp wiring beside it:
+* a 32-period conversion at ff_hot must end within 0.6 ms with the 3 sigma comparator offset,
+* which moves the threshold by about 8%
+xct ramp vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+xcl store vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+
+* lead resistor, 4 x 299 kohm
+* the stored half charges through it, so the ramp runs i x r ahead of the stored charge and the comparator
+* trips about 200 ns early. that lead is a fixed time and cancels the comparator's delay and the reset, which
+* would otherwise bend the period ratio over temperature. sized on the extracted comparator for the flattest
+* ratio at tt
+xrl0 ramp l1 vss sky130_fd_pr__res_high_po w=0.35 l=300
+xrl1 l1 l2 vss sky130_fd_pr__res_high_po w=0.35 l=300
+xrl2 l2 l3 vss sky130_fd_pr__res_high_po w=0.35 l=300
+xrl3 l3 store vss sky130_fd_pr__res_high_po w=0.35 l=300
 
 * reset while cmp or rst is high, or run is low
 * cmp discharges the ramp at once, 4 um for a tau under 1 ns, and rst holds it for the fixed time
@@ -11,6 +22,12 @@ xct ramp vss sky130_fd_pr__cap_mim_m3_1 w=21 l=21
 xrc ramp cmp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrh ramp rst vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrr ramp run_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* the stored half has switches of its own: through the lead resistor it would take hundreds of ns to empty,
+* and the ramp half keeps the comparator's input from collapsing before the comparator has committed
+* 2 um on cmp, half the ramp's, for half the capacitance
+xlc store cmp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlh store rst vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlr store run_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * steering
 * 4 um: a narrow switch at 1.1 v and 0 degc takes the headroom the core's output switch needs

@@ -355,3 +355,67 @@ them; no separate review of its plan by readers outside the design was held.
        corners would be needed, and none has been designed.
      - trim_error_one_point (stretch); the note on the monitor trim's process
        residual.
+
+Drawn oscillator and macro
+--------------------------
+
+The drawn comparator, timing block, macro and LEF were read again with short
+runs (Design review of the khotsense plan, sections Review of the drawn
+oscillator and macro, cases 18 to 20, and An integrator's reading of the
+macro, case 22). The entries below give each case, what was changed and the
+run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 26
+     - The headroom bench took the held states from a second operating
+       point, which at ff_hot failed Newton, gmin and source stepping on 24
+       of 30 samples. ngspice's transient fallback left the self-biased loops
+       unsettled, and those dies read top drops from -150 to 78%. One sample
+       at ss_cold, where ramp_top_drop binds, fell back too.
+     - serious for the bench
+     - The held states are reached in the same transient that ran the
+       oscillator, each output lifted to VH + 60 mV in turn while the other
+       stays at VH/2. The post of the headroom bench, and the model's own
+       runs, void a run whose log shows the transient fallback. At ff_hot the
+       top drop is now 0.76 to 0.80% over 30 samples, and no run fell back
+       (headroom bench, 30 samples at each corner).
+     - ramp_top_drop; the tests of the headroom post on a log with the
+       fallback and on one without, and of the model's runs; the note on the
+       headroom bench's held states.
+   * - 27
+     - The oscillator's ratio factor (period ratio over the core's DC current
+       ratio) bowed by 0.68, 0.69 and 0.34% at tt, ss_cold and ff_hot against
+       the line through 10 and 60 degC, because the feed-forward capacitor's
+       lead grew with the logarithm of the ramp slope. The model drew no
+       comparator mismatch.
+     - serious for the performance
+     - The feed-forward capacitor is gone. The timing capacitor is split in
+       two halves, one charged through a 1.2 Mohm lead resistor, so the ramp
+       runs I x R ahead of the stored charge and the comparator trips a fixed
+       time early. The bow is 0.011, 0.038 and 0.100% (bow bench, every block
+       extracted). The model draws each die's comparator and timing block
+       from 20 mismatch seeds and prints each term's share of the two-point
+       error.
+     - ratio_bow at every corner; trim_error with the oscillator varied; the
+       notes on the oscillator's ratio bow, the model's oscillator mismatch
+       and the two-point aim.
+   * - 28
+     - The LEF obstructed li1 to met2 over 85% of the macro and met5
+       nowhere, so a router could cross the high-impedance trunk nets and a
+       met5 strap could land above the timing capacitor.
+     - serious for an integrator
+     - A script rewrites Magic's LEF with li1 to met5 obstructed over the
+       whole macro, leaving each pin's shape and its layer's spacing free.
+       li1, met1, met2, met4 and met5 are covered in full and met3 over
+       99.1%, pins included.
+     - tests/test_lef.py, which rasterises the built LEF and requires at
+       least 98% cover on every routing layer and every pin on the boundary;
+       the note on the LEF's obstructions.

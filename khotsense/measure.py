@@ -211,3 +211,31 @@ def count_windows(time, sel, run, begin, end, vdd):
 
 def code_error(code, window, iptat, ictat):
     return code - window * iptat / ictat
+
+
+def ratio_bow(temperature, factor, low=10.0, high=60.0):
+    """Departure (%) of each ratio factor from the line through its values at low and high, and the worst one.
+
+    The factor is the oscillator's period ratio over the core's DC current ratio at each temperature,
+    and a line in temperature is what the two-point trim takes off.
+    """
+    temperature = np.asarray(temperature, dtype=float)
+    factor = np.asarray(factor, dtype=float)
+    if temperature.ndim != 1 or temperature.shape != factor.shape:
+        raise ValueError("temperatures and ratio factors must be two lists of one length")
+    if temperature.size < 5:
+        raise ValueError(f"{temperature.size} temperatures, at least five are needed for a bow")
+    if not np.all(np.isfinite(factor)) or np.any(factor <= 0):
+        raise ValueError("a ratio factor is not a positive number")
+    if np.any(np.diff(temperature) <= 0):
+        raise ValueError("temperatures must rise")
+    ends = []
+    for point in (low, high):
+        match = np.flatnonzero(np.isclose(temperature, point))
+        if match.size != 1:
+            raise ValueError(f"no ratio factor at {point:g} degC, where the line is drawn")
+        ends.append(factor[match[0]])
+    line = ends[0] + (ends[1] - ends[0]) * (temperature - low) / (high - low)
+    departure = 100 * (factor / line - 1)
+    worst = int(np.argmax(np.abs(departure)))
+    return departure, float(departure[worst]), float(temperature[worst])

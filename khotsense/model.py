@@ -1,4 +1,5 @@
 import argparse
+import concurrent.futures
 import os
 import pathlib
 import re
@@ -29,9 +30,18 @@ DIE_SEED = 1
 AGREEMENT_DRAWS = 4096
 SAMPLE_SEEDS = range(1, 31)
 READ_TEMPERATURES = np.arange(0.0, 70.5, 1.0)
-OSCILLATOR_TEMPERATURES = (0.0, 35.0, 70.0)
+OSCILLATOR_TEMPERATURES = (0.0, 10.0, 20.0, 35.0, 50.0, 60.0, 70.0)
 MONITOR_TEMPERATURE = trim.TRIM_ONE
 FIRST, LAST = 0.0, 70.0
+
+# mismatch of the comparator and timing block: each die takes one of these seeds' oscillators,
+# picked with its own numpy seed, and the conversions draw their clock phases and jitter from another
+OSCILLATOR_SEEDS = range(101, 121)
+OSCILLATOR_DRAW_SEED = 3
+CONVERSION_SEED = 4
+
+# ngspice runs at once within one corner's model, each on one thread
+PROCESSES = 3
 
 # process of the lot: alpha runs from ss (-1) through tt to ff (+1), beta from fs (-1) to sf (+1) and gamma
 # from res and cap low (-1) to high (+1). Each is normal with the kit's corners at 3 sigma and is drawn again
@@ -44,12 +54,22 @@ PASSIVE_AXIS = {"low": -1, "typical": 0, "high": 1}
 # ramp capacitance used only to place the phase switch of the oscillator deck, kept above the drawn value
 CAPACITANCE_BOUND = 2.5e-12
 
+# the ideal-source deck has no core to settle, and three bound periods hold the four periods that it
+# measures while the ramp stays under three quarters of the bound
+SOURCE_SETTLE = 1e-6
+SOURCE_PERIODS = 3.0
+
+# a seed whose two phases part from the nominal's by more than this has most likely lost a pulse to a long
+# time step, which the model would otherwise take for mismatch
+PHASE_DEPARTURE_LIMIT = 0.05
+
 # flicker noise below this frequency is left out of the jitter estimate
 NOISE_FLOOR_HZ = 1.0
 
 CORE_COLUMNS = ["iptat", "ictat", "imonitor", "ithreshold", "ibias", "ptat_loop", "ctat_loop", "vthreshold"]
 OSCILLATOR_EVENTS = ["period_ctat", "period_ptat", "trip_ctat", "trip_ptat", "dead_ctat", "dead_ptat",
                      "kick_ctat", "kick_ptat", "vh", "ptat_loop", "ctat_loop"]
+SOURCE_EVENTS = ["period_ctat", "period_ptat", "trip_ctat", "trip_ptat", "dead_ctat", "dead_ptat", "vh"]
 
 
 class SimulationError(Exception):
@@ -93,10 +113,13 @@ class Simulator:
                                     stderr=subprocess.STDOUT).returncode
         if status != 0:
             raise SimulationError(f"{name}: ngspice exited with {status}, see {folder / 'run.log'}")
-        errors = [line for line in (folder / "run.log").read_text(errors="replace").splitlines()
-                  if line.lstrip().lower().startswith("error")]
+        log = (folder / "run.log").read_text(errors="replace").splitlines()
+        errors = [line for line in log if line.lstrip().lower().startswith("error")]
         if errors:
             raise SimulationError(f"{name}: {errors[0].strip()} (see {folder / 'run.log'})")
+        if any(post.TRANSIENT_OP in line for line in log):
+            raise SimulationError(f"{name}: an operating point came from ngspice's transient fallback, so the run "
+                                  f"is void (see {folder / 'run.log'})")
         return folder
 
 
@@ -157,6 +180,52 @@ def oscillator(simulator, core, temperature, monitor=False):
     return events
 
 
+def oscillator_sources(simulator, core, temperature, seed=None, monitor=False):
+    """Periods of each phase of the comparator and timing block alone, fed by the nominal core's currents.
+
+    With a seed, every device of the deck takes that seed's mismatch, so it lands on these two blocks only.
+    With monitor, the second phase carries the monitor's current.
+    """
+    sweep, columns = core
+    current = {name: float(np.interp(temperature, sweep, columns[name]))
+               for name in ("iptat", "ictat", "imonitor", "ithreshold", "ibias")}
+    if monitor:
+        current["iptat"] = current["imonitor"]
+    vh = float(np.interp(temperature, sweep, columns["vthreshold"]))
+    t_switch = SOURCE_SETTLE + SOURCE_PERIODS * CAPACITANCE_BOUND * vh / current["ictat"]
+    t_stop = t_switch + SOURCE_SETTLE + SOURCE_PERIODS * CAPACITANCE_BOUND * vh / current["iptat"]
+    parameters = {"cur_ptat": current["iptat"], "cur_ctat": current["ictat"], "cur_threshold": current["ithreshold"],
+                  "cur_bias": current["ibias"], "t_settle": SOURCE_SETTLE, "t_switch": t_switch, "t_stop": t_stop}
+    cells = [os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), STDCELLS)]
+    name = f"sources_{'monitor_' if monitor else ''}{temperature:g}c" + ("" if seed is None else f"_seed_{seed}")
+    folder = simulator.run(name, "oscillator_sources.sp", parameters, seed=seed, temperature=temperature, cells=cells)
+    events = read(folder, post.read_events, folder / "oscillator.out", SOURCE_EVENTS)
+    for name in ("period_ctat", "period_ptat", "dead_ctat", "dead_ptat", "vh"):
+        if not events[name] > 0:
+            raise SimulationError(f"{folder.name}: {name} is {events[name]:g}, not positive")
+    for phase in ("ctat", "ptat"):
+        if not events[f"dead_{phase}"] < events[f"period_{phase}"] / 2:
+            raise SimulationError(f"{folder.name}: the {phase} dead time is not under half its period")
+    events.update(current)
+    return events
+
+
+def gather(tasks, processes=PROCESSES):
+    """Results of {key: (function, *arguments)}, run at most processes at a time in the order given.
+
+    The first failure cancels what has not started and is raised once the running ones end.
+    """
+    with concurrent.futures.ThreadPoolExecutor(max_workers=processes) as pool:
+        futures = {key: pool.submit(*task) for key, task in tasks.items()}
+        done, _ = concurrent.futures.wait(futures.values(), return_when=concurrent.futures.FIRST_EXCEPTION)
+        failed = [future for future in futures.values() if future in done and future.exception() is not None]
+        if failed:
+            for future in futures.values():
+                future.cancel()
+            raise failed[0].exception()
+        return {key: future.result() for key, future in futures.items()}
+
+
 def noise(simulator, core, temperature):
     sweep, columns = core
     value = {name: float(np.interp(temperature, sweep, columns[name]))
@@ -211,6 +280,41 @@ class Oscillator:
         return ctat, ptat
 
 
+def oscillator_factors(nominal, samples, temperature):
+    """q and dead time of each sample over the nominal's at each temperature, by phase.
+
+    nominal and samples are Oscillators run at the same temperatures. The result holds q_ctat, q_ptat,
+    dead_ctat and dead_ptat, each indexed [sample, temperature].
+    """
+    if not samples:
+        raise ValueError("no oscillator samples")
+    factors = {f"{part}_{phase}": [] for part in ("q", "dead") for phase in ("ctat", "ptat")}
+    for sample in samples:
+        if not np.array_equal(sample.temperature, nominal.temperature):
+            raise ValueError("an oscillator sample was run at other temperatures than the nominal")
+        ratios = {}
+        for phase in ("ctat", "ptat"):
+            for part, table, reference in (("q", sample.q, nominal.q), ("dead", sample.dead, nominal.dead)):
+                ratio = table[phase] / reference[phase]
+                if not np.all(np.isfinite(ratio) & (ratio > 0)):
+                    raise ValueError(f"an oscillator sample's {part} of the {phase} phase is not a positive ratio")
+                ratios[f"{part}_{phase}"] = ratio
+        departure = np.abs(np.log(ratios["q_ctat"] / ratios["q_ptat"]))
+        if np.any(departure > PHASE_DEPARTURE_LIMIT):
+            worst = int(np.argmax(departure))
+            raise ValueError(f"the phases of an oscillator sample part by {100 * departure[worst]:.1f}% at "
+                             f"{sample.temperature[worst]:g} degC, more than {100 * PHASE_DEPARTURE_LIMIT:g}%")
+        for name, ratio in ratios.items():
+            factors[name].append(sample.at(ratio, temperature))
+    return {name: np.array(rows) for name, rows in factors.items()}
+
+
+def vary(period, dead, q_factor=1.0, dead_factor=1.0, scale=1.0):
+    """Period whose ramp part is scaled by q_factor over the current's scale and whose dead time by dead_factor."""
+    period = np.asarray(period, dtype=float)
+    return (period - dead) * q_factor / scale + dead * dead_factor
+
+
 def window_noise(frequency, density, duration, low=NOISE_FLOOR_HZ):
     """rms of the mean over duration of a signal with this one-sided amplitude density."""
     keep = frequency >= low
@@ -248,27 +352,40 @@ def relative_jitter(spectra, phase, current, period, dead, vh, periods):
 
 # conversion through the control's sequence
 
-def convert(ctat_period, ptat_period, window, rng, shape=None, ctat_error=0.0, ptat_error=0.0):
-    """Codes N and clock counts M of conversions, periods in seconds.
+def draw_conversions(rng, shape):
+    """Clock phases of the first edge of each phase and unit normals for each phase's jitter, one per conversion."""
+    return rng.random(shape), rng.random(shape), rng.standard_normal(shape), rng.standard_normal(shape)
+
+
+def count_codes(ctat_period, ptat_period, window, draws, ctat_error=0.0, ptat_error=0.0, quantized=True):
+    """Codes N and clock counts M of conversions with the given draws, periods in seconds.
 
     The first edge of each phase reaches the control at a uniform phase within its clock. M counts
     the clocks until the window-th CTAT edge is seen, and N the PTAT edges seen within the next M
-    clocks, as the control does. A saturated count gives N = 0.
+    clocks, as the control does. A saturated count gives N = 0. Unquantized, N is the smooth code
+    of the same jittered periods and M is W Tctat/Tclk.
     """
-    ctat = np.asarray(ctat_period, dtype=float) / CLOCK
-    ptat = np.asarray(ptat_period, dtype=float) / CLOCK
-    if shape is None:
-        shape = np.broadcast(ctat, ptat).shape
+    ctat_phase, ptat_phase, ctat_noise, ptat_noise = draws
+    shape = np.shape(ctat_phase)
+    ctat = np.asarray(ctat_period, dtype=float) * (1 + ctat_error * ctat_noise)
+    ptat = np.asarray(ptat_period, dtype=float) * (1 + ptat_error * ptat_noise)
+    if not quantized:
+        return np.broadcast_to(smooth_code(ctat, ptat, window), shape), np.broadcast_to(window * ctat / CLOCK, shape)
+    ctat = ctat / CLOCK
+    ptat = ptat / CLOCK
     if np.any(ptat < 1.5) or np.any(ctat < 1.5):
         raise ValueError("a period is shorter than 1.5 clocks, which the synchroniser cannot follow")
-    ctat_phase = rng.random(shape)
-    ptat_phase = rng.random(shape)
-    ctat = ctat * (1 + ctat_error * rng.standard_normal(shape)) if np.any(ctat_error) else ctat
-    ptat = ptat * (1 + ptat_error * rng.standard_normal(shape)) if np.any(ptat_error) else ptat
     clocks = np.ceil(window * ctat - ctat_phase)
     codes = np.floor((clocks + ptat_phase) / ptat)
     codes = np.where((clocks > CLOCKS_FULL) | (codes > COUNT_FULL), 0, codes)
     return np.broadcast_to(codes, shape), np.broadcast_to(clocks, shape)
+
+
+def convert(ctat_period, ptat_period, window, rng, shape=None, ctat_error=0.0, ptat_error=0.0):
+    """Codes N and clock counts M of conversions whose clock phases and jitter rng draws."""
+    if shape is None:
+        shape = np.broadcast(np.asarray(ctat_period), np.asarray(ptat_period)).shape
+    return count_codes(ctat_period, ptat_period, window, draw_conversions(rng, shape), ctat_error, ptat_error)
 
 
 def mean_code(ctat_period, ptat_period, window):
@@ -436,7 +553,7 @@ def stored_curve(path=TYPICAL_CURVE):
 
 def nominal_model(simulator):
     sweep, columns = core_sweep(simulator, "core")
-    runs = {t: oscillator(simulator, (sweep, columns), t) for t in OSCILLATOR_TEMPERATURES}
+    runs = gather({t: (oscillator, simulator, (sweep, columns), t) for t in OSCILLATOR_TEMPERATURES})
     return Model(sweep, columns, Oscillator(runs))
 
 
@@ -455,6 +572,23 @@ def characterise(simulator, note):
     trim.write_curve(simulator.folder / POINT_CURVE_NAME, READ_TEMPERATURES, codes, note, digits=9)
     (simulator.folder / POINT_MONITOR_NAME).write_text(f"monitor_count {count:.9g}\n")
     return {"monitor_count": count, "code_30c": float(codes[READ_TEMPERATURES == MONITOR_TEMPERATURE][0])}
+
+
+def table_check(simulator, table_path=trim.MONITOR_TABLE, curves_path=PROCESS_CURVES):
+    """The nominal die's monitor count and code at 30 degC against the monitor table at this corner's process point."""
+    _, process = monitor_table(table_path, curves_path)
+    table_curve, table_count = process.point(header_point(simulator.header))
+    sweep, columns = core_sweep(simulator, "core")
+    tasks = {t: (oscillator, simulator, (sweep, columns), t) for t in OSCILLATOR_TEMPERATURES}
+    tasks["monitor"] = (oscillator, simulator, (sweep, columns), MONITOR_TEMPERATURE, True)
+    runs = gather(tasks)
+    model = Model(sweep, columns, Oscillator({t: runs[t] for t in OSCILLATOR_TEMPERATURES}))
+    count = Monitor(runs["monitor"]).count()
+    column = int(np.flatnonzero(READ_TEMPERATURES == trim.TRIM_ONE)[0])
+    code = smooth_curve(model)[column]
+    return {"monitor_table_pct": 100 * (count / table_count - 1),
+            "curve_table_pct": float(100 * (code / table_curve[column] - 1)),
+            "monitor_count": count, "code_30c": float(code)}
 
 
 # process of the lot
@@ -603,18 +737,31 @@ def monitor_errors(codes, trim_one, counts, table):
 
 
 def bench(simulator, seeds=SAMPLE_SEEDS, dies=DIES, corner_temperature=27.0, curve_path=TYPICAL_CURVE,
-          table_path=trim.MONITOR_TABLE, curves_path=PROCESS_CURVES):
+          table_path=trim.MONITOR_TABLE, curves_path=PROCESS_CURVES, oscillator_seeds=OSCILLATOR_SEEDS):
     typical_a, typical_b = stored_curve(curve_path)
     table, process = monitor_table(table_path, curves_path)
     table_curve, table_count = process.point(header_point(simulator.header))
     sweep, columns = core_sweep(simulator, "core")
+    core = (sweep, columns)
     nominal_ratio = columns["iptat"] / columns["ictat"]
     nominal_monitor = columns["imonitor"] / columns["ictat"]
+
+    # every other deck, the real-core oscillator runs first because they take longest
+    tasks = {("oscillator", t): (oscillator, simulator, core, t) for t in OSCILLATOR_TEMPERATURES}
+    tasks["monitor"] = (oscillator, simulator, core, MONITOR_TEMPERATURE, True)
+    for seed in (None, *oscillator_seeds):
+        for t in OSCILLATOR_TEMPERATURES:
+            tasks[("sources", seed, t)] = (oscillator_sources, simulator, core, t, seed)
+        tasks[("sources_monitor", seed)] = (oscillator_sources, simulator, core, MONITOR_TEMPERATURE, seed, True)
+    for seed in seeds:
+        tasks[("core", seed)] = (core_sweep, simulator, f"core_sample_{seed}", seed)
+    tasks["noise"] = (noise, simulator, core, corner_temperature)
+    results = gather(tasks)
 
     # mismatch of the ratio and the monitor from the simulated samples
     sample_ratios, sample_monitors = [], []
     for seed in seeds:
-        sample_sweep, sample = core_sweep(simulator, f"core_sample_{seed}", seed=seed)
+        sample_sweep, sample = results[("core", seed)]
         if sample_sweep.shape != sweep.shape or np.any(np.abs(sample_sweep - sweep) > 1e-6):
             raise SimulationError(f"core_sample_{seed}: its temperatures differ from the nominal sweep")
         sample_ratios.append(sample["iptat"] / sample["ictat"])
@@ -624,11 +771,24 @@ def bench(simulator, seeds=SAMPLE_SEEDS, dies=DIES, corner_temperature=27.0, cur
     at_27 = np.array([np.interp(27.0, sweep, ratio) for ratio in sample_ratios])
 
     # oscillator over temperature and in the monitor phase, noise at the corner's temperature
-    runs = {t: oscillator(simulator, (sweep, columns), t) for t in OSCILLATOR_TEMPERATURES}
-    oscillator_model = Oscillator(runs)
+    oscillator_model = Oscillator({t: results[("oscillator", t)] for t in OSCILLATOR_TEMPERATURES})
     model = Model(sweep, columns, oscillator_model)
-    monitor = monitor_model(simulator, (sweep, columns))
-    spectra = noise(simulator, (sweep, columns), corner_temperature)
+    monitor = Monitor(results["monitor"])
+    spectra = results["noise"]
+
+    # mismatch of the comparator and timing block, as each seed's departure from the nominal ideal-source run
+    def sources(seed):
+        return Oscillator({t: results[("sources", seed, t)] for t in OSCILLATOR_TEMPERATURES})
+
+    def sources_monitor(seed):
+        return Oscillator({MONITOR_TEMPERATURE: results[("sources_monitor", seed)]})
+
+    try:
+        factors = oscillator_factors(sources(None), [sources(seed) for seed in oscillator_seeds], READ_TEMPERATURES)
+        monitor_samples = [sources_monitor(seed) for seed in oscillator_seeds]
+        monitor_factors = oscillator_factors(sources_monitor(None), monitor_samples, [MONITOR_TEMPERATURE])
+    except ValueError as error:
+        raise SimulationError(f"oscillator mismatch: {error}") from None
 
     ctat_period, ptat_period = model.periods(corner_temperature)
     iptat, ictat, _ = model.currents(corner_temperature)
@@ -640,31 +800,60 @@ def bench(simulator, seeds=SAMPLE_SEEDS, dies=DIES, corner_temperature=27.0, cur
                                   oscillator_model.at(oscillator_model.dead["ptat"], corner_temperature), vh,
                                   WINDOW * ratio)
 
-    # dies of this corner's nominal process and their conversions
-    rng = np.random.default_rng(DIE_SEED)
-    die = draw_dies(coefficients, rng, dies)
+    # dies of this corner's nominal process: the core's mismatch and one oscillator seed each
+    die = draw_dies(coefficients, np.random.default_rng(DIE_SEED), dies)
+    pick = np.random.default_rng(OSCILLATOR_DRAW_SEED).integers(len(oscillator_seeds), size=dies)
     scale = np.exp(die[:, :1] + die[:, 1:2] * slope_axis(READ_TEMPERATURES))
-    ctat, ptat = model.periods(READ_TEMPERATURES, scale)
+    die_factors = {name: table[pick] for name, table in factors.items()}
+    die_monitor_factors = {name: table[pick, 0] for name, table in monitor_factors.items()}
+    unit = dict.fromkeys(die_factors, 1.0)
+    nominal_ctat, nominal_ptat = model.periods(READ_TEMPERATURES)
+    dead_ctat = oscillator_model.at(oscillator_model.dead["ctat"], READ_TEMPERATURES)
+    dead_ptat = oscillator_model.at(oscillator_model.dead["ptat"], READ_TEMPERATURES)
+    shape = (dies, READ_TEMPERATURES.size)
 
-    def read_codes(ptat, column=slice(None)):
-        codes, _ = convert(ctat[column], ptat[:, column], WINDOW, rng, ctat_error=ctat_jitter,
-                           ptat_error=ptat_jitter)
+    def die_periods(core_scale, factor):
+        ctat = vary(nominal_ctat, dead_ctat, factor["q_ctat"], factor["dead_ctat"])
+        ptat = vary(nominal_ptat, dead_ptat, factor["q_ptat"], factor["dead_ptat"], core_scale)
+        return np.broadcast_to(ctat, shape), np.broadcast_to(ptat, shape)
+
+    # each set of conversions keeps its own clock phases and jitter draws in every variant below
+    rng = np.random.default_rng(CONVERSION_SEED)
+    draws = {name: draw_conversions(rng, shape if name in ("read", "lot_read") else shape[:1])
+             for name in ("read", "trim_low", "trim_high", "trim_one", "lot_read", "lot_one", "monitor")}
+
+    def read_codes(ctat, ptat, draw, jitter=True, quantized=True):
+        errors = (ctat_jitter, ptat_jitter) if jitter else (0.0, 0.0)
+        try:
+            codes, _ = count_codes(ctat, ptat, WINDOW, draws[draw], *errors, quantized=quantized)
+        except ValueError as error:
+            raise SimulationError(f"a modelled conversion: {error}") from None
         if np.any(codes == 0):
             raise SimulationError("a modelled conversion saturated its counter")
         return codes
 
-    # one conversion for each reading, and one for each trim reading
-    column = {t: int(np.flatnonzero(READ_TEMPERATURES == t)[0]) for t in (trim.TRIM_LOW, trim.TRIM_HIGH, trim.TRIM_ONE)}
-    codes = read_codes(ptat)
-    trim_low = read_codes(ptat, column[trim.TRIM_LOW])
-    trim_high = read_codes(ptat, column[trim.TRIM_HIGH])
-    trim_one = read_codes(ptat, column[trim.TRIM_ONE])
+    column = {t: int(np.flatnonzero(READ_TEMPERATURES == t)[0])
+              for t in (trim.TRIM_LOW, trim.TRIM_HIGH, trim.TRIM_ONE, 27.0, 35.0)}
+
+    def two_point(ctat, ptat, **options):
+        codes = read_codes(ctat, ptat, "read", **options)
+        low, high = column[trim.TRIM_LOW], column[trim.TRIM_HIGH]
+        a, b = trim.two_point(read_codes(ctat[:, low], ptat[:, low], "trim_low", **options),
+                              read_codes(ctat[:, high], ptat[:, high], "trim_high", **options))
+        return codes, trim.temperature(codes, a[:, None], b[:, None])
 
     # two-point trim, as read and with the typical curvature taken off
-    a, b = trim.two_point(trim_low, trim_high)
-    two_point_readings = trim.temperature(codes, a[:, None], b[:, None])
+    ctat, ptat = die_periods(scale, die_factors)
+    codes, two_point_readings = two_point(ctat, ptat)
     two_point_errors = two_point_readings - READ_TEMPERATURES
     curvature_errors = trim.take_curvature_off(two_point_readings, table) - READ_TEMPERATURES
+    trim_one = read_codes(ctat[:, column[trim.TRIM_ONE]], ptat[:, column[trim.TRIM_ONE]], "trim_one")
+
+    # the same dies with one term at a time held at its nominal value
+    held = {"core": (die_periods(1.0, die_factors), {}), "oscillator": (die_periods(scale, unit), {}),
+            "jitter": ((ctat, ptat), {"jitter": False}), "quantization": ((ctat, ptat), {"quantized": False})}
+    held_errors = {term: two_point(*periods, **options)[1] - READ_TEMPERATURES
+                   for term, (periods, options) in held.items()}
 
     # one-point trim on the stored typical curve, as production stores one for every die,
     # and on this corner's own nominal curve, which a test of the die cannot know
@@ -676,9 +865,14 @@ def bench(simulator, seeds=SAMPLE_SEEDS, dies=DIES, corner_temperature=27.0, cur
     at_one = np.interp(trim.TRIM_ONE, READ_TEMPERATURES, nominal_codes)
     nominal_errors = one_point_errors(nominal_codes[None, :], np.array([at_one]), typical_a, typical_b)
 
+    # the nominal die's smooth codes through its own two-point trim, the error that every die shares
+    smooth_codes = smooth_curve(model)
+    smooth_a, smooth_b = trim.two_point(smooth_codes[column[trim.TRIM_LOW]], smooth_codes[column[trim.TRIM_HIGH]])
+    nominal_two_point = trim.temperature(smooth_codes, smooth_a, smooth_b) - READ_TEMPERATURES
+
     # this run against the monitor table at its own process point
     nominal_count = monitor.count()
-    curve_anchor = smooth_curve(model) / table_curve
+    curve_anchor = smooth_codes / table_curve
     monitor_anchor = nominal_count / table_count
     nominal_monitor_errors = monitor_errors(nominal_codes[None, :], np.array([at_one]), np.array([nominal_count]),
                                             table)
@@ -689,26 +883,38 @@ def bench(simulator, seeds=SAMPLE_SEEDS, dies=DIES, corner_temperature=27.0, cur
     lot_curves = lot_curves * curve_anchor
     lot_counts = lot_counts * monitor_anchor
     try:
-        lot_ptat = ptat_for_code(np.broadcast_to(ctat, lot_curves.shape), lot_curves, WINDOW)
+        lot_ptat = ptat_for_code(np.broadcast_to(nominal_ctat, lot_curves.shape), lot_curves, WINDOW)
         monitor_periods = monitor.period(lot_counts, np.exp(die[:, 2]))
     except ValueError as error:
         raise SimulationError(f"the lot: {error}") from None
-    dead = oscillator_model.at(oscillator_model.dead["ptat"], READ_TEMPERATURES)
-    lot_ptat = (lot_ptat - dead) / scale + dead
+    lot_ptat = vary(lot_ptat, dead_ptat, die_factors["q_ptat"], die_factors["dead_ptat"], scale)
+    monitor_ctat = vary(monitor.ctat, results["monitor"]["dead_ctat"], die_monitor_factors["q_ctat"],
+                        die_monitor_factors["dead_ctat"])
+    monitor_periods = vary(monitor_periods, monitor.dead, die_monitor_factors["q_ptat"],
+                           die_monitor_factors["dead_ptat"])
 
     # the monitor conversion takes the PTAT phase's jitter estimate
-    lot_codes = read_codes(lot_ptat)
-    lot_trim_one = read_codes(lot_ptat, column[trim.TRIM_ONE])
-    counts, _ = convert(monitor.ctat, monitor_periods, WINDOW, rng, ctat_error=ctat_jitter, ptat_error=ptat_jitter)
-    if np.any(counts == 0):
-        raise SimulationError("a modelled monitor conversion saturated its counter")
+    lot_codes = read_codes(ctat, lot_ptat, "lot_read")
+    lot_trim_one = read_codes(ctat[:, column[trim.TRIM_ONE]], lot_ptat[:, column[trim.TRIM_ONE]], "lot_one")
+    counts = read_codes(monitor_ctat, monitor_periods, "monitor")
     low, high = table.span()
     outside = np.count_nonzero((counts < low) | (counts > high))
     lot_monitor_errors = monitor_errors(lot_codes, lot_trim_one, counts, table)
     lot_stored_errors = one_point_errors(lot_codes, lot_trim_one, typical_a, typical_b)
 
+    # each seed's oscillator against the nominal, as the ratio of its periods at the nominal currents
+    seed_ctat = vary(nominal_ctat, dead_ctat, factors["q_ctat"], factors["dead_ctat"])
+    seed_ptat = vary(nominal_ptat, dead_ptat, factors["q_ptat"], factors["dead_ptat"])
+    seed_ratio = seed_ctat / seed_ptat * nominal_ptat / nominal_ctat
+    seed_log = np.log(seed_ratio)
+    chord = (seed_log[:, column[trim.TRIM_LOW]] + seed_log[:, column[trim.TRIM_HIGH]]) / 2
+    seed_bow = seed_log[:, column[35.0]] - chord
+
     figures = {}
     figures["trim2_error_degc"], figures["trim2_worst_at_degc"] = error_band(READ_TEMPERATURES, two_point_errors)
+    for term, errors in held_errors.items():
+        figures[f"trim2_error_no_{term}_degc"], _ = error_band(READ_TEMPERATURES, errors)
+    figures["trim2_nominal_die_degc"] = float(np.max(np.abs(nominal_two_point)))
     figures["trim2_curvature_error_degc"], _ = error_band(READ_TEMPERATURES, curvature_errors)
     figures["trim1_error_degc"], figures["trim1_worst_at_degc"] = error_band(READ_TEMPERATURES, lot_monitor_errors)
     figures["trim1_stored_only_degc"], _ = error_band(READ_TEMPERATURES, lot_stored_errors)
@@ -719,12 +925,12 @@ def bench(simulator, seeds=SAMPLE_SEEDS, dies=DIES, corner_temperature=27.0, cur
     figures["untrimmed_error_degc"], _ = error_band(READ_TEMPERATURES, untrimmed_errors)
     figures["trim2_largest_die_degc"] = float(np.max(np.abs(two_point_errors)))
     figures["monitor_count"] = nominal_count
-    figures["monitor_table_pct"] = 100 * (monitor_anchor - 1)
-    figures["curve_table_pct"] = float(100 * (curve_anchor[column[trim.TRIM_ONE]] - 1))
     figures["monitor_spread_pct"] = float(100 * np.std(coefficients[:, 2], ddof=1))
     figures["monitor_outside_dies"] = outside
     figures["ratio_spread_pct"] = float(100 * np.std(at_27, ddof=1) / np.mean(at_27))
     figures["mismatch_departure_pct"] = 100 * departure
+    figures["oscillator_ratio_spread_pct"] = float(100 * np.std(seed_ratio[:, column[27.0]], ddof=1))
+    figures["oscillator_bow_spread_pct"] = float(100 * np.std(seed_bow, ddof=1))
     figures["dead_ctat_ns"] = float(1e9 * oscillator_model.at(oscillator_model.dead["ctat"], corner_temperature))
     figures["dead_ptat_ns"] = float(1e9 * oscillator_model.at(oscillator_model.dead["ptat"], corner_temperature))
     figures["dead_monitor_ns"] = 1e9 * monitor.dead
@@ -782,7 +988,7 @@ def show(value):
 
 def main(arguments):
     parser = argparse.ArgumentParser(prog="python3 -m khotsense.model")
-    parser.add_argument("mode", choices=["bench", "agreement", "curve", "characterise"])
+    parser.add_argument("mode", choices=["bench", "agreement", "curve", "characterise", "table"])
     options = parser.parse_args(arguments)
     names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP")
     if missing := [name for name in names if not os.environ.get(name)]:
@@ -804,6 +1010,8 @@ def main(arguments):
                 note = (f"process point {corner}, written by the model's characterise mode: smooth code of the "
                         "nominal die, 256-period window")
                 figures = characterise(simulator, note)
+            elif options.mode == "table":
+                figures = table_check(simulator)
             else:
                 figures = agreement(simulator, temperature)
     except (SimulationError, ValueError, FloatingPointError, OSError) as error:

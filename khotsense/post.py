@@ -15,6 +15,10 @@ RELEASED = 0.01
 # mon rises with sel through the same bridge, so the end of the CTAT phase is left out of its check
 MON_EDGE_S = 100e-9
 
+# ngspice's note when Newton, gmin and source stepping have all failed and the end of a short transient
+# stands in for the operating point
+TRANSIENT_OP = "Transient op started"
+
 
 class InputError(Exception):
     pass
@@ -293,6 +297,20 @@ def convert_monitor(folder):
     ]
 
 
+def headroom(folder):
+    path = folder / "run.log"
+    lines = read_lines(path)
+    for number, line in enumerate(lines, 1):
+        if TRANSIENT_OP in line:
+            raise InputError(f"{path.name}: line {number}: an operating point came from ngspice's transient "
+                             "fallback, not a DC solution, so the run is void")
+
+    # a log cut short cannot show the fallback
+    if not any(line.split()[:2] == ["top_drop_pct", "="] for line in lines):
+        raise InputError(f"{path.name}: no top_drop_pct, so the run did not reach its end")
+    return []
+
+
 BENCHES = {
     "core_temp": core_temp,
     "core_supply": core_supply,
@@ -300,6 +318,7 @@ BENCHES = {
     "startup": startup,
     "convert": convert,
     "convert_monitor": convert_monitor,
+    "headroom": headroom,
 }
 
 

@@ -22,5 +22,6 @@ foreach {name use class} {
   port class $class
 }
 
-lef write build/layout/khot_analog.lef -hide
+# layout/lef_obstruct.py then obstructs every routing layer over the whole macro
+lef write build/layout/khot_analog_magic.lef -hide
 quit -noprompt

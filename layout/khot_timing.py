@@ -5,15 +5,16 @@ from devices import Device, build, capacitor_block, chain, lower_band, mos_block
 
 # each steering switch is followed by its dump switch, so the ictat and iptat paths are copies
 # of each other and the ramp sees the same load in both phases
-# the one-shot discharge sits beside the cmp reset switch, which keeps the comparator's load short
-SWITCHES = ["xsc", "xdc", "xsp", "xdp", "xrr", "xrh", "xrc", "xqa"]
+# the cmp switches of both capacitor halves and the one-shot discharge sit together, which keeps the comparator's
+# load short
+SWITCHES = ["xsc", "xdc", "xsp", "xdp", "xlr", "xlh", "xrr", "xrh", "xlc", "xrc", "xqa"]
 
 # reset driver, stretcher and output buffer in signal order, the pfets above their nfets
 LOGIC_N = ["xq1n", "xq2n", "xq3n", "xsa", "xsb", "xb1n", "xb2n", "xb2r", "xb3n"]
 LOGIC_P = ["xq1p", "xq2p", "xq3p", "xb1p", "xb2p", "xb2q", "xb3p"]
 
-CAPS = {"ramp": "xct", "hold": "xcq", "stretch": "xcs"}
-CHAINS = {"threshold": "xrt", "dump": "xrd", "stretch": "xrs"}
+CAPS = {"ramp": "xct", "store": "xcl", "hold": "xcq", "stretch": "xcs"}
+CHAINS = {"threshold": "xrt", "dump": "xrd", "stretch": "xrs", "lead": "xrl"}
 
 
 def draw(library, top, ports, devices):
@@ -37,12 +38,13 @@ def draw(library, top, ports, devices):
     logic_p = mos_block(library, "logic_p", [take(LOGIC_P)], "vdd", up=False, tracks=False)
     hold_cap = capacitor_block(library, "hold_cap", take([CAPS["hold"]]), "vss")
     stretch_cap = capacitor_block(library, "stretch_cap", take([CAPS["stretch"]]), "vss")
-    ramp_cap = capacitor_block(library, "ramp_cap", take([CAPS["ramp"]]), "vss", up=False)
+    ramp_cap = capacitor_block(library, "ramp_cap", take([CAPS["ramp"], CAPS["store"]]), "vss", up=False)
 
     # threshold: the ten units of r_th with the ith spacer unit at the centre of the array
     threshold = resistor_block(library, chains["threshold"], [named["xrtf"]], "vss", name="threshold")
     dump = resistor_block(library, chains["dump"], [], "vss", name="dump")
     stretch = resistor_block(library, chains["stretch"], [], "vss", name="stretch")
+    lead = resistor_block(library, chains["lead"], [], "vss", name="lead")
 
     # q at the bottom of the one-shot stripe, so that the long line down from the top is on vdd
     refill = named["xrq"]
@@ -54,10 +56,10 @@ def draw(library, top, ports, devices):
         x, _ = origins[block.sheet.cell.name]
         pins += [(net, x + at, width, "below", "m4") for net, at, width in block.risers]
 
-    # the ramp plate opens the upper band, over the switches and away from every switching line
+    # the ramp plates and the lead resistor open the upper band, over the switches and away from every switching line
     # rst keeps its name in the extraction, since the benches take the end of the reset from it
     used = {net for device in devices for net in device.nets}
-    upper_band(top, [ramp_cap, dump, one_shot, logic_p, threshold, stretch], pins, ports,
+    upper_band(top, [ramp_cap, lead, dump, one_shot, logic_p, threshold, stretch], pins, ports,
                loose=[net for net in ports if net not in used], probes=["rst"])
 
 

@@ -43,11 +43,13 @@ BENCHES = {
     "convert_monitor": ("ss", "ff"),
     "headroom": None,
     "comp_offset": None,
+    "bow": None,
 }
 SLOW = "each of its runs takes several minutes"
 LEFT_OUT = {
     "core_supply": "its one row, supply_shift, is set at tt alone, and the bench sweeps the supply itself",
     "model": "it is the model of 1,000 dies, whose rows are set at 1.2 V, and each run takes about five minutes",
+    "table": "its rows hold the stored monitor table to the nominal die at the sign-off corners' process points",
     "agreement": "its row compares the model with the transistors at tt alone",
     "logic": "it simulates the control's RTL, which no transistor corner bears on",
     "flow": "it times the routed control at the kit's slow and fast Liberty, which no transistor corner bears on",
@@ -422,8 +424,8 @@ def document(config, results, netlist, made=""):
         "fewer corners, so a miss there is a finding to review rather than a failed sign-off. A row with samples is "
         "judged without mismatch against the bar of its plain row. A row with its own supply (at 1.2 V) is judged at "
         "that supply with the crossing's process, temperature and passives, and its figure at the crossing's supply is "
-        "shown beside it without a verdict. The core_temp bench sweeps 0 to 70 degC itself, so a crossing's temperature "
-        "does not reach its figures.", "",
+        "shown beside it without a verdict. The core_temp and bow benches sweep 0 to 70 degC themselves, so a crossing's "
+        "temperature does not reach their figures.", "",
         "Not run: " + "; ".join(left) + ".", "",
     ]
     return "\n".join(lines)

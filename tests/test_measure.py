@@ -289,3 +289,51 @@ def test_mean_period_needs_two_edges():
         measure.mean_period(time, square(time, 20e-6, 1e-6), 0.6, 0, 10e-6)
     with pytest.raises(ValueError, match="0 rising edge"):
         measure.mean_period(time, np.zeros_like(time), 0.6, 0, 10e-6)
+
+
+# bow of the oscillator's ratio factor
+
+BOW_TEMPERATURES = np.array([0.0, 10.0, 20.0, 35.0, 50.0, 60.0, 70.0])
+
+
+def test_ratio_bow_of_a_line_is_zero():
+    departure, worst, _ = measure.ratio_bow(BOW_TEMPERATURES, 1.01 - 2e-4 * BOW_TEMPERATURES)
+    assert np.max(np.abs(departure)) < 1e-12
+    assert abs(worst) < 1e-12
+
+
+def test_ratio_bow_known_parabola():
+    # zero at 10 and 60 degC and -0.5% at 35 degC against the line through them
+    factor = 0.98 * (1 + 0.005 * (BOW_TEMPERATURES - 10) * (BOW_TEMPERATURES - 60) / 625)
+    departure, worst, at = measure.ratio_bow(BOW_TEMPERATURES, factor)
+    assert worst == pytest.approx(-0.5, rel=1e-9)
+    assert at == 35.0
+    assert departure[0] == pytest.approx(100 * 0.005 * 600 / 625, rel=1e-9)
+
+
+def test_ratio_bow_takes_the_larger_departure_in_either_order():
+    base = np.ones_like(BOW_TEMPERATURES)
+    first = base.copy()
+    first[0], first[3] = 1.003, 0.998
+    assert measure.ratio_bow(BOW_TEMPERATURES, first)[1:] == pytest.approx((0.3, 0.0))
+    second = base.copy()
+    second[0], second[3] = 1.002, 0.997
+    assert measure.ratio_bow(BOW_TEMPERATURES, second)[1:] == pytest.approx((-0.3, 35.0))
+
+
+def test_ratio_bow_needs_its_line_ends_and_five_points():
+    with pytest.raises(ValueError):
+        measure.ratio_bow(BOW_TEMPERATURES + 1, np.ones(7))
+    with pytest.raises(ValueError):
+        measure.ratio_bow(BOW_TEMPERATURES[:4], np.ones(4))
+
+
+def test_ratio_bow_rejects_garbled_factors():
+    factor = np.ones(7)
+    factor[2] = np.nan
+    with pytest.raises(ValueError):
+        measure.ratio_bow(BOW_TEMPERATURES, factor)
+    with pytest.raises(ValueError):
+        measure.ratio_bow(BOW_TEMPERATURES, -np.ones(7))
+    with pytest.raises(ValueError):
+        measure.ratio_bow(BOW_TEMPERATURES[::-1], np.ones(7))

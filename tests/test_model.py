@@ -1,6 +1,9 @@
+import os
 import pathlib
 import subprocess
 import sys
+import threading
+import time
 
 import numpy as np
 import pytest
@@ -614,3 +617,299 @@ def test_characterise_writes_tables_that_the_model_reads(tmp_path):
     assert np.allclose(again.ratio, table.ratio, rtol=1e-6)
     assert np.max(np.abs(again.curvature)) < 2e-3
     assert np.allclose(process.at([[0.5, 0, 0]])[1], 240 * quadratic([[0.5, 0, 0]]) ** 1.5, rtol=1e-6)
+
+
+# oscillator mismatch
+
+def test_vary_scales_ramp_and_dead_time():
+    assert model.vary(5e-6, 40e-9) == pytest.approx(5e-6)
+    assert model.vary(5e-6, 40e-9, 1.01, 1.1, 2.0) == pytest.approx(4.96e-6 * 1.01 / 2 + 44e-9, rel=1e-12)
+    assert model.vary(5e-6, 40e-9, 1.1, 1.01) == pytest.approx(4.96e-6 * 1.1 + 40.4e-9, rel=1e-12)
+
+
+def source_run(ctat=5e-6, ptat=4.2e-6, dead_ctat=40e-9, dead_ptat=30e-9):
+    return {"period_ctat": ctat, "period_ptat": ptat, "dead_ctat": dead_ctat, "dead_ptat": dead_ptat,
+            "trip_ctat": 0.0, "trip_ptat": 0.0, "iptat": 110e-9, "ictat": 90e-9, "ithreshold": 100e-9}
+
+
+def test_oscillator_factors_known():
+    nominal = model.Oscillator({0.0: source_run(), 70.0: source_run()})
+    sample = model.Oscillator({0.0: source_run(ctat=4.96e-6 + 44e-9, ptat=4.17e-6 * 1.02 + 30e-9, dead_ctat=44e-9),
+                               70.0: source_run(ctat=4.96e-6 * 0.99 + 40e-9, ptat=4.17e-6 + 27e-9, dead_ptat=27e-9)})
+    factors = model.oscillator_factors(nominal, [nominal, sample], [0.0, 35.0, 70.0])
+    assert set(factors) == {"q_ctat", "q_ptat", "dead_ctat", "dead_ptat"}
+    assert np.allclose(factors["q_ctat"], [[1, 1, 1], [1, 0.995, 0.99]], rtol=1e-12)
+    assert np.allclose(factors["q_ptat"], [[1, 1, 1], [1.02, 1.01, 1]], rtol=1e-12)
+    assert np.allclose(factors["dead_ctat"], [[1, 1, 1], [1.1, 1.05, 1]], rtol=1e-12)
+    assert np.allclose(factors["dead_ptat"], [[1, 1, 1], [1, 0.95, 0.9]], rtol=1e-12)
+
+
+def test_oscillator_factors_refuse_garbled_samples():
+    nominal = model.Oscillator({0.0: source_run(), 70.0: source_run()})
+    with pytest.raises(ValueError, match="other temperatures"):
+        model.oscillator_factors(nominal, [model.Oscillator({0.0: source_run(), 60.0: source_run()})], [0.0])
+    with pytest.raises(ValueError, match="positive ratio"):
+        model.oscillator_factors(nominal, [model.Oscillator({0.0: source_run(dead_ptat=0.0), 70.0: source_run()})],
+                                 [0.0])
+    with pytest.raises(ValueError, match="no oscillator samples"):
+        model.oscillator_factors(nominal, [], [0.0])
+
+
+def test_oscillator_factors_refuse_a_lost_pulse():
+    # one of the two measured PTAT periods runs one and a half ramps
+    nominal = model.Oscillator({0.0: source_run(), 70.0: source_run()})
+    lost = model.Oscillator({0.0: source_run(), 70.0: source_run(ptat=4.17e-6 * 1.25 + 30e-9)})
+    with pytest.raises(ValueError, match="part by 22.3% at 70 degC"):
+        model.oscillator_factors(nominal, [lost], [0.0])
+    lost = model.Oscillator({0.0: source_run(ctat=4.96e-6 * 1.25 + 40e-9), 70.0: source_run()})
+    with pytest.raises(ValueError, match="part by 22.3% at 0 degC"):
+        model.oscillator_factors(nominal, [lost], [0.0])
+
+    # both phases moved alike, as by the threshold resistor or the offset, pass
+    both = model.Oscillator({0.0: source_run(ctat=4.96e-6 * 1.1 + 40e-9, ptat=4.17e-6 * 1.1 + 30e-9),
+                             70.0: source_run()})
+    assert model.oscillator_factors(nominal, [both], [0.0])["q_ptat"][0, 0] == pytest.approx(1.1)
+
+
+def test_count_codes_without_jitter_or_quantization():
+    shape = (4000,)
+    draws = model.draw_conversions(np.random.default_rng(7), shape)
+    codes, clocks = model.count_codes(5.3e-6, 4.1e-6, 32, draws)
+    again, _ = model.convert(5.3e-6, 4.1e-6, 32, np.random.default_rng(7), shape=shape)
+    assert np.array_equal(codes, again)
+    smooth, _ = model.count_codes(5.3e-6, 4.1e-6, 32, draws, quantized=False)
+    assert np.all(smooth == pytest.approx(model.smooth_code(5.3e-6, 4.1e-6, 32)))
+
+    # 1% of ctat jitter moves each smooth code by the draw's own share, lengthening with a positive draw
+    jittered, _ = model.count_codes(5.3e-6, 4.1e-6, 32, draws, ctat_error=0.01, quantized=False)
+    expected = model.smooth_code(5.3e-6 * (1 + 0.01 * draws[2]), 4.1e-6, 32)
+    assert np.allclose(jittered, expected, rtol=1e-12)
+    assert np.all((jittered > smooth) == (draws[2] > 0))
+    jittered, _ = model.count_codes(5.3e-6, 4.1e-6, 32, draws, ptat_error=0.01, quantized=False)
+    assert np.all((jittered < smooth) == (draws[3] > 0))
+
+
+def test_count_codes_refuses_short_period_and_saturation():
+    draws = model.draw_conversions(np.random.default_rng(7), (10,))
+    with pytest.raises(ValueError, match="1.5 clocks"):
+        model.count_codes(5e-6, 1.2e-6, 32, draws)
+    with pytest.raises(ValueError, match="saturate"):
+        model.count_codes(17e-6, 8e-6, 256, draws, quantized=False)
+    codes, _ = model.count_codes(17e-6, 8e-6, 256, draws)
+    assert np.all(codes == 0)
+
+
+def test_gather_keeps_keys_and_limits_processes():
+    lock = threading.Lock()
+    running = [0, 0]
+
+    def task(value):
+        with lock:
+            running[0] += 1
+            running[1] = max(running)
+        time.sleep(0.02)
+        with lock:
+            running[0] -= 1
+        return 2 * value
+
+    results = model.gather({key: (task, key) for key in range(9)}, processes=3)
+    assert results == {key: 2 * key for key in range(9)}
+    assert running[1] == 3
+
+
+def test_gather_raises_the_failure_and_skips_the_rest():
+    started = []
+
+    def task(value):
+        started.append(value)
+        time.sleep(0.01)
+        if value == 1:
+            raise model.SimulationError("run 1 failed")
+        return value
+
+    with pytest.raises(model.SimulationError, match="run 1 failed"):
+        model.gather({key: (task, key) for key in range(50)}, processes=1)
+    assert len(started) < 50
+
+
+class Generated:
+    """Stands in for the simulator at tt: each deck's output follows the run's temperature and seed.
+
+    The core's ratio takes a gain and a slope from its seed, and each oscillator seed stretches the
+    PTAT ramp by 1 + k(seed) u(t), u peaking at 1 at 35 degC and 0.49 at the trim points.
+    """
+
+    header = "parameters_fet_tt.spice\n.include rescap/res_typical__cap_typical.spice\n"
+
+    def __init__(self, folder, bow):
+        self.folder = folder
+        self.bow = bow
+
+    def run(self, name, deck, parameters=None, seed=None, temperature=None, cells=(), body=None):
+        folder = self.folder / name
+        folder.mkdir(parents=True, exist_ok=True)
+        for file_name, text in self.files(deck, parameters or {}, seed, temperature).items():
+            (folder / file_name).write_text(text)
+        return folder
+
+    def files(self, deck, parameters, seed, temperature):
+        if deck == "core.sp":
+            gain, slope = (0.0, 0.0) if seed is None else (0.01 * np.sin(seed), 0.003 * np.cos(seed))
+            rows = [[t, (90e-9 + 0.3e-9 * t) * np.exp(gain + slope * (t - 35) / 35), 100e-9 - 0.2e-9 * t,
+                     95e-9 + 0.01e-9 * t, 110e-9 - 0.2e-9 * t, 6e-8, 6e-8, 7e-8, 0.33 - 0.001 * t]
+                    for t in range(0, 72, 2)]
+            return {"core.dat": " temp-sweep " + " ".join(model.CORE_COLUMNS) + "\n"
+                    + "".join(" ".join(f"{value:.12g}" for value in row) + "\n" for row in rows)}
+        if deck in ("oscillator.sp", "oscillator_sources.sp"):
+            dead = 40e-9
+            target = 246.79 if parameters.get("monitor") else code(temperature)
+            ptat = model.CLOCK * (256 * 5 + 0.5) / (target + 0.5)
+            if deck == "oscillator_sources.sp" and seed is not None:
+                ptat = (ptat - dead) * (1 + self.bow(seed) * (1 - ((temperature - 35) / 35) ** 2)) + dead
+            lines = {"period_ctat": 5e-6, "period_ptat": ptat, "trip_ctat": 0.001, "trip_ptat": 0.002,
+                     "dead_ctat": dead, "dead_ptat": dead, "vh": 0.3}
+            if deck == "oscillator.sp":
+                lines.update(kick_ctat=0.0, kick_ptat=0.0, ptat_loop=6e-8, ctat_loop=7e-8)
+            return {"oscillator.out": "".join(f"{key} {value:.12g}\n" for key, value in lines.items())}
+        frequency = np.logspace(0, 8, 81)
+        if deck == "noise.sp":
+            return {f"noise_{phase}.dat": f" frequency {phase}_density\n"
+                    + "".join(f" {f:.6g} 1e-13\n" for f in frequency) for phase in ("ptat", "ctat")}
+        if deck == "comparator.sp":
+            return {"comparator.out": "trip 0.3\n",
+                    "noise_comp.dat": " frequency input_density\n" + "".join(f" {f:.6g} 1e-8\n" for f in frequency)}
+        raise AssertionError(f"no output made for {deck}")
+
+
+def generated_bench(tmp_path, bow):
+    return model.bench(Generated(tmp_path, bow), seeds=range(1, 13), dies=400, oscillator_seeds=range(101, 113))
+
+
+def test_bench_with_alike_oscillators_has_no_oscillator_term(tmp_path):
+    figures = generated_bench(tmp_path, lambda seed: 0.0)
+    assert figures["oscillator_ratio_spread_pct"] == 0 and figures["oscillator_bow_spread_pct"] == 0
+    assert figures["trim2_error_no_oscillator_degc"] == figures["trim2_error_degc"]
+    assert figures["trim2_nominal_die_degc"] < 0.1
+    assert (tmp_path / "sources_35c_seed_112").is_dir() and (tmp_path / "sources_monitor_30c_seed_101").is_dir()
+
+
+def test_bench_draws_the_oscillator_seeds(tmp_path):
+    spread = {seed: 0.004 * ((seed * 7) % 12 - 5.5) / 3.45 for seed in range(101, 113)}
+    figures = generated_bench(tmp_path, spread.get)
+    sigma = np.std(list(spread.values()), ddof=1)
+
+    # the trim points see 0.49 of the stretch, and 27 degC the stretch interpolated between 20 and 35 degC
+    assert figures["oscillator_bow_spread_pct"] == pytest.approx(100 * 0.51 * sigma, rel=0.03)
+    stretch = np.interp(27.0, [20.0, 35.0], [1 - (15 / 35) ** 2, 1.0])
+    ramp = 1 - 40e-9 / (model.CLOCK * 1280.5 / (code(27.0) + 0.5))
+    assert figures["oscillator_ratio_spread_pct"] == pytest.approx(100 * sigma * stretch * ramp, rel=0.01)
+    assert figures["trim2_error_degc"] > figures["trim2_error_no_oscillator_degc"] + 0.1
+
+
+def test_bench_stops_on_a_garbled_source_run(tmp_path):
+    simulator = Generated(tmp_path, lambda seed: 0.0)
+    files = simulator.files
+
+    def garbled(deck, parameters, seed, temperature):
+        made = files(deck, parameters, seed, temperature)
+        if deck == "oscillator_sources.sp" and seed == 105 and temperature == 50.0:
+            made["oscillator.out"] = made["oscillator.out"].replace("dead_ptat", "dead_ptt")
+        return made
+
+    simulator.files = garbled
+    with pytest.raises(model.SimulationError, match="sources_50c_seed_105: oscillator.out: no event dead_ptat"):
+        model.bench(simulator, seeds=range(1, 5), dies=100, oscillator_seeds=range(101, 107))
+
+
+SOURCES = "".join(line + "\n" for line in OSCILLATOR.splitlines()
+                  if line.split()[0] in model.SOURCE_EVENTS)
+
+
+def test_oscillator_sources_read(tmp_path):
+    core = model.core_sweep(Written(tmp_path, {"core.sp": {"core.dat": CORE}}), "core")
+    simulator = Written(tmp_path, {"oscillator_sources.sp": {"oscillator.out": SOURCES}})
+    run = model.oscillator_sources(simulator, core, 27.0, seed=104)
+    assert run["period_ctat"] == pytest.approx(5e-6) and run["dead_ptat"] == pytest.approx(1.7e-8)
+    assert run["iptat"] == pytest.approx(90e-9 + 0.3e-9 * 27) and run["ithreshold"] == pytest.approx(110e-9 - 5.4e-9)
+    assert (tmp_path / "sources_27c_seed_104").is_dir()
+    run = model.oscillator_sources(simulator, core, 30.0, monitor=True)
+    assert run["iptat"] == pytest.approx(95e-9 + 0.3e-9) and (tmp_path / "sources_monitor_30c").is_dir()
+
+
+def test_oscillator_sources_missing_or_garbled_fails(tmp_path):
+    core = model.core_sweep(Written(tmp_path, {"core.sp": {"core.dat": CORE}}), "core")
+    for text in (SOURCES.replace("vh 0.3\n", ""), SOURCES.replace("1.7e-08", "-1.7e-08"),
+                 SOURCES.replace("2.2e-08", "3e-06"), SOURCES.replace("4.2e-06", "4.2e-06 s")):
+        simulator = Written(tmp_path, {"oscillator_sources.sp": {"oscillator.out": text}})
+        with pytest.raises(model.SimulationError, match="sources_27c"):
+            model.oscillator_sources(simulator, core, 27.0)
+
+
+TT_HEADER = ("parameters_fet_tt.spice\n.include rescap/res_typical__cap_typical.spice\n"
+             ".include rescap/res_typical__cap_typical__lin.spice\n")
+
+
+def test_table_check_against_a_known_table(tmp_path):
+    files = {"core.sp": {"core.dat": CORE}, "oscillator.sp": {"oscillator.out": OSCILLATOR}}
+    point = model.characterise(Written(tmp_path / "point", files), "generated by a test")
+    _, codes = trim.read_curve(tmp_path / "point" / model.POINT_CURVE_NAME)
+
+    # the table's tt point 2% above this run's count and its code at 30 degC 1% below
+    table, curves = synthetic_lot()
+    tt = table.points.index("tt")
+    monitor = table.monitor.copy()
+    monitor[tt] = 1.02 * point["monitor_count"]
+    scale = 0.99 * codes[30] / curves[tt][30]
+    curves = curves.copy()
+    curves[tt] *= scale
+    a, b = table.a.copy(), table.b.copy()
+    a[tt] /= scale
+    b[tt] /= scale
+    table = trim.MonitorTable(table.points, monitor, a, b, table.curvature_temperatures, table.curvature)
+    trim.write_monitor_table(tmp_path / "monitor_trim.csv", table, ["generated by a test"])
+    model.write_process_curves(tmp_path / "process_curves.csv", model.READ_TEMPERATURES, table.points, curves.T,
+                               ["generated by a test"])
+
+    simulator = Written(tmp_path / "runs", files)
+    simulator.header = TT_HEADER
+    figures = model.table_check(simulator, tmp_path / "monitor_trim.csv", tmp_path / "process_curves.csv")
+    assert figures["monitor_table_pct"] == pytest.approx(100 * (1 / 1.02 - 1), rel=1e-6)
+    assert figures["curve_table_pct"] == pytest.approx(100 * (1 / 0.99 - 1), rel=1e-6)
+
+    # at another process point the same run reads against that point's entry
+    simulator.header = TT_HEADER.replace("fet_tt", "fet_ss")
+    figures = model.table_check(simulator, tmp_path / "monitor_trim.csv", tmp_path / "process_curves.csv")
+    assert abs(figures["monitor_table_pct"] - 100 * (1 / 1.02 - 1)) > 1
+
+
+def test_table_check_stops_on_a_missing_table(tmp_path):
+    simulator = Written(tmp_path, {})
+    simulator.header = TT_HEADER
+    with pytest.raises(model.SimulationError, match="monitor table is missing"):
+        model.table_check(simulator, tmp_path / "monitor_trim.csv", tmp_path / "process_curves.csv")
+
+
+def fake_ngspice(folder, log):
+    """An ngspice on PATH that prints this log and exits 0."""
+    script = folder / "bin" / "ngspice"
+    script.parent.mkdir()
+    script.write_text("#!/bin/sh\ncat <<'END'\n" + log + "END\n")
+    script.chmod(0o755)
+    return f"{script.parent}:{os.environ['PATH']}"
+
+
+def test_run_is_void_after_the_transient_fallback(tmp_path, monkeypatch):
+    (tmp_path / "header.spice").write_text(HEADER)
+    simulator = model.Simulator(tmp_path / "runs", tmp_path / "header.spice", tmp_path / "header.spice")
+    log = ("Warning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully\n"
+           "x = 1\n")
+    monkeypatch.setenv("PATH", fake_ngspice(tmp_path, log))
+    with pytest.raises(model.SimulationError, match="transient fallback"):
+        simulator.run("fallback", None, body="* nothing\n")
+
+
+def test_run_passes_a_converged_log(tmp_path, monkeypatch):
+    (tmp_path / "header.spice").write_text(HEADER)
+    simulator = model.Simulator(tmp_path / "runs", tmp_path / "header.spice", tmp_path / "header.spice")
+    monkeypatch.setenv("PATH", fake_ngspice(tmp_path, "Note: Starting dynamic gmin stepping\nx = 1\n"))
+    assert (simulator.run("converged", None, body="* nothing\n") / "run.log").read_text().endswith("x = 1\n")

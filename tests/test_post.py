@@ -413,3 +413,45 @@ def test_post_needs_its_folder(tmp_path):
     result = run("core_temp", tmp_path / "absent")
     assert result.returncode != 0
     assert result.stdout == ""
+
+
+# headroom: a run with an operating point from ngspice's transient fallback is void
+
+CASES = ROOT / "tests" / "cases"
+
+
+def headroom_log(folder, case):
+    (folder / "run.log").write_text((CASES / case).read_text())
+
+
+def test_headroom_passes_a_converged_log(tmp_path):
+    headroom_log(tmp_path, "headroom_converged.log")
+    result = run("headroom", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout == ""
+
+
+def test_headroom_voids_the_transient_fallback(tmp_path):
+    headroom_log(tmp_path, "headroom_fallback.log")
+    result = run("headroom", tmp_path)
+    assert result.returncode != 0
+    assert result.stderr.startswith("run.log: line 399:")
+    assert "transient fallback" in result.stderr
+
+
+@pytest.mark.parametrize("fault, reason", [
+    ("missing", "file is missing"),
+    ("cut before the held figures", "no top_drop_pct"),
+    ("empty", "no top_drop_pct"),
+])
+def test_headroom_fails_on_bad_log(fault, reason, tmp_path):
+    text = (CASES / "headroom_converged.log").read_text()
+    if fault == "cut before the held figures":
+        (tmp_path / "run.log").write_text(text.split("top_drop_pct")[0])
+    elif fault == "empty":
+        (tmp_path / "run.log").write_text("")
+    result = run("headroom", tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert result.stderr.startswith("run.log:")
+    assert reason in result.stderr

@@ -63,7 +63,7 @@ let dead_fit_ns = 1e9*(t_ctat*cur_ctat - t_ptat*cur_ptat)/(cur_ctat - cur_ptat)
 
 * comparator delay and dead time in the third period of each phase
 * the dead time runs from the ramp crossing vth to the fall of rst, which releases the ramp
-* the feed-forward can trip the comparator just below vth, and then it starts at the ramp's peak
+* where the comparator trips below vth, it starts at the ramp's peak
 meas tran ac when v(ramp)=0.1 rise=3 td=2u
 meas tran rc when v(xtim.rst)=half fall=1 td=$&ac
 meas tran peak_c max v(ramp) from=$&ac to=$&rc

@@ -39,6 +39,17 @@ name = "comp_offset"
 deck = "benches/comp_offset.sp"
 
 [[bench]]
+name = "bow"
+command = "python3 -m khotsense.bow"
+cell = ["khot_core", "khot_comp", "khot_timing"]
+
+[[spec]]
+name = "ratio_bow"
+figure = "bow.bow_pct"
+max = 0.2
+unit = "%"
+
+[[bench]]
 name = "convert_monitor"
 deck = "benches/convert_monitor.sp"
 minutes = 30

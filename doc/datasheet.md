@@ -6,7 +6,7 @@ khotsense is an all-MOS temperature sensor for SKY130, built for a wireless sens
 
 Two self-biased loops in weak inversion make the currents. A beta multiplier of nfet_01v8_lvt units (2 against 24 units) sets a PTAT delta VGS across a res_high_po resistor, and a second loop forces the VGS of an nfet_01v8_lvt diode across a resistor of the same type, which gives the CTAT current. Long-channel pfet_01v8_lvt mirrors copy both currents out, with no cascode, because 1.1 V at the slow corner and 0 degC leaves no room for one. A diode-chain start-up serves both loops and releases each once it conducts.
 
-One relaxation oscillator turns each current into a period. The selected current charges a cap_mim_m3_1 timing capacitor, and a two-stage comparator with hysteresis resets it when the ramp reaches a threshold made by a CTAT copy across res_high_po. The CTAT period is therefore C R_th times a mirror ratio and follows the passives alone. The control (khot_ctrl, SystemVerilog) first counts clocks M over W CTAT periods and then counts PTAT periods over the same M clocks. The clock period, the capacitor, the comparator threshold and the resistor sheet value appear in both periods and cancel to first order. The oscillator's dead time (the comparator's delay past the threshold and the reset) adds to both periods and does not cancel, and the model carries it. The comparator's feed-forward capacitor takes the ramp's current into the first stage's diode near the top of the ramp and leads the trip by about C/gm, which cancels most of the delay at tt and ff_hot but not at ss_cold (see the oscillator figures below).
+One relaxation oscillator turns each current into a period. The selected current charges a cap_mim_m3_1 timing capacitor, and a two-stage comparator with hysteresis resets it when the ramp reaches a threshold made by a CTAT copy across res_high_po. The CTAT period is therefore C R_th times a mirror ratio and follows the passives alone. The control (khot_ctrl, SystemVerilog) first counts clocks M over W CTAT periods and then counts PTAT periods over the same M clocks. The clock period, the capacitor, the comparator threshold and the resistor sheet value appear in both periods and cancel to first order. The oscillator's dead time (the comparator's delay past the threshold and the reset) adds to both periods and does not cancel, and the model carries it. The timing capacitor is drawn in two halves: the comparator watches one, and the other charges through a 1.2 Mohm lead resistor, so the ramp runs I x R ahead of the stored charge and the comparator trips about 200 ns early. That lead is a fixed time in every period, and it cancels most of the comparator's delay, which is nearly linear in the ramp slope. The oscillator's ratio factor, its period ratio over the core's DC current ratio, then departs from a line in temperature by at most 0.1%, which the two-point trim cannot remove (see the oscillator figures below).
 
 The process monitor (khot_monitor) sits in both current paths between the core and the timing block. In a normal conversion two identical 6/0.5 um pass switches carry IPTAT and ICTAT through it, so both phases carry the same switch charge on the ramp. In the second phase of a monitor conversion both switches open and a chain of 44 res_high_po segments (about 12 Mohm) charges the ramp from the supply instead of IPTAT. The monitor count is then N_mon = W x Tctat / Tmonitor, about W x VDD x R_ctat / (R_monitor x VGS) at the CTAT sensor's operating point, because Tctat is C VH / ICTAT and the monitor period is close to R_monitor C VH / VDD. The capacitor, the threshold and the comparator's offset cancel to first order, the resistor sheet value cancels against the CTAT loop's resistor, and the supply is the tester's 1.2 V at the trim. What is left is the VGS of the lvt CTAT sensor, whose threshold sets b/a of the curve and moves with process.
 
@@ -14,10 +14,10 @@ The process monitor (khot_monitor) sits in both current paths between the core a
 |---|---|---|
 | khot_core | PTAT beta multiplier, CTAT loop, output mirrors (6 PTAT and 5 CTAT units to the oscillator, 6 CTAT units for the threshold) with 6/0.5 um output switches, power-down | extracted layout, 192.9 x 146.9 um |
 | khot_startup | diode-chain start-up, one injection and one release path for each loop | extracted layout, 56.1 x 36.0 um |
-| khot_comp | two-stage continuous-time comparator, PMOS input pair of two 10/1 um units a side and NMOS load, both common-centroid with dummies, 32 x 32 um feed-forward capacitor, switched-sink hysteresis | extracted layout, 84.4 x 62.2 um |
-| khot_timing | 21 x 21 um timing capacitor (0.88 pF drawn), reset one-shot, steering and dump switches drawn alike for both phases, 2.99 Mohm threshold resistor in one array with end dummies, osc pulse stretcher | extracted layout, 94.9 x 327.5 um |
+| khot_comp | two-stage continuous-time comparator, PMOS input pair of two 10/1 um units a side and NMOS load, both common-centroid with dummies, switched-sink hysteresis | extracted layout, 84.4 x 27.1 um |
+| khot_timing | timing capacitor in two 15 x 15 um halves (about 0.9 pF drawn), one behind a 1.2 Mohm lead resistor, each with its own reset switches, reset one-shot, steering and dump switches drawn alike for both phases, 2.99 Mohm threshold resistor in one array with end dummies, osc pulse stretcher | extracted layout, 116.7 x 326.7 um |
 | khot_monitor | two 6/0.5 um pass switches, one in each current path, and a 44-segment res_high_po chain from the supply with a switch at each end, in one array with end dummies | extracted layout, 41.6 x 316.9 um |
-| khot_analog | the five analog blocks and eight kit inverters (sky130_fd_sc_hd__inv_1) at the logic interface in one drawn macro, with a LEF abstract | extracted layout, 590.3 x 380.0 um |
+| khot_analog | the five analog blocks and eight kit inverters (sky130_fd_sc_hd__inv_1) at the logic interface in one drawn macro, with a LEF abstract that obstructs li1 to met5 | extracted layout, 611.3 x 373.6 um |
 | khot_ctrl | conversion control | RTL in Icarus; routed on sky130_fd_sc_hd by the OpenROAD flow |
 
 ## Ports
@@ -35,7 +35,7 @@ The process monitor (khot_monitor) sits in both current paths between the core a
 
 ## Analog macro
 
-khot_analog (circuits/khot_analog.spice, drawn by layout/khot_analog.py) holds every analog block and the kit inverters that buffer the logic signals, so an integrator places one hard macro beside the routed control. `make layout` writes build/layout/khot_analog.gds and its LEF abstract build/layout/khot_analog.lef (Magic's `lef write`, CLASS BLOCK). The blocks sit in one row, left to right: khot_startup, khot_core, khot_monitor, khot_timing, khot_comp and the eight inverters between tap cells. The core's two output currents reach the timing block through the monitor, on four straps drawn alike in pairs (iptat and ictat into the monitor, steered and ictat_steered out of it). Their ports reach met3 trunks above the row through met4 columns, and the macro's pins are met3 bars that enter at the left edge, near the top.
+khot_analog (circuits/khot_analog.spice, drawn by layout/khot_analog.py) holds every analog block and the kit inverters that buffer the logic signals, so an integrator places one hard macro beside the routed control. `make layout` writes build/layout/khot_analog.gds and its LEF abstract build/layout/khot_analog.lef (CLASS BLOCK). Magic's `lef write` gives the pins and the macro's size, and layout/lef_obstruct.py then obstructs li1 and met1 to met5 over the whole macro, leaving only each pin's shape and its layer's spacing free, so that no router or power grid crosses the trunk nets or the timing capacitor. Every layer is covered over at least 99% of the macro, pins included (tests/test_lef.py reads the built LEF and holds each layer to 98% and every pin to the boundary). The blocks sit in one row, left to right: khot_startup, khot_core, khot_monitor, khot_timing, khot_comp and the eight inverters between tap cells. The core's two output currents reach the timing block through the monitor, on four straps drawn alike in pairs (iptat and ictat into the monitor, steered and ictat_steered out of it). Their ports reach met3 trunks above the row through met4 columns, and the macro's pins are met3 bars that enter at the left edge, near the top.
 
 | Pin | Direction | Function |
 |---|---|---|
@@ -186,10 +186,11 @@ The figures are the nominal die's, res and cap typical, from the `make character
 khotsense/model.py is the model of the sensor at one corner. The model bench simulates its blocks at that corner through the sign-off's own models and netlists, with all four drawn analog blocks from their extraction:
 
 - the core over 0 to 70 degC at DC with its outputs held at the oscillator's mid-swing, once at nominal and once for each of 30 fixed mismatch seeds. The ratio of each seed, against the nominal one, is fitted as a gain and a slope in temperature, and the 1,000 dies are drawn from the spread of those two numbers (fixed seed). Mirror, loop and resistor mismatch all come from these samples. The fit leaves under 0.15% of the ratio unexplained at any corner.
-- the oscillator with the real core at 0, 35 and 70 degC, giving the ramp time and the dead time of each phase. The ramp time scales with the current ratio and the dead time does not, which is how the dead time and the phase difference of the comparator's trip reach the code.
+- the oscillator with the real core at 0, 10, 20, 35, 50, 60 and 70 degC, giving the ramp time and the dead time of each phase. The ramp time scales with the current ratio and the dead time does not, which is how the dead time and the phase difference of the comparator's trip reach the code. Straight lines between these temperatures follow the ratio factor within 0.085% (a 5 degC scan at tt, extracted).
+- the comparator and timing block alone, fed by ideal current sources at the nominal core's DC currents, nominal and with each of 20 fixed mismatch seeds at the same temperatures and in the monitor phase at 30 degC. Each seed's ramp factor and dead time of each phase, over the nominal ones of the same deck, scale the real-core oscillator of the die that draws it, so the bow and the trips vary between dies. Each die draws one seed (fixed seed).
 - the output current noise of the core and the input noise of the comparator's first stage at the corner's temperature (.noise). ngspice has no periodic noise analysis, so the jitter is an estimate: the current noise averaged over each count window, and the comparator noise from the period's frequency up to half the inverse of the reset time, added over the periods of the window. Flicker noise below 1 Hz and the reset noise of the timing capacitor are left out.
 
-Each die is then converted through the control's sequence with a uniform clock phase at the first edge of each phase: M = ceil(W Tctat/Tclk - phase), N = floor((M + phase')/(Tptat/Tclk)). The trim readings at 10 and 60 degC (or 30 degC) are conversions of their own, so they carry their own quantization and jitter. The figure is the largest of |mean| + 3 sigma of the error over the dies, taken at each degree from 0 to 70 degC.
+Each die is then converted through the control's sequence with a uniform clock phase at the first edge of each phase: M = ceil(W Tctat/Tclk - phase), N = floor((M + phase')/(Tptat/Tclk)). The trim readings at 10 and 60 degC (or 30 degC) are conversions of their own, so they carry their own quantization and jitter. The figure is the largest of |mean| + 3 sigma of the error over the dies, taken at each degree from 0 to 70 degC. Beside the two-point figure the model prints it again with one term at a time held at its nominal value (the core's mismatch, the oscillator's mismatch, the jitter, and the quantization, for which the smooth code of the same periods stands in), on the same dies and draws, and the nominal die's own error, so each term's share can be read off.
 
 The one-point figures draw process as well as mismatch. Each die gets a process point on three axes, tt to ff (ss at -1), tt to sf (fs at -1) and res and cap together (low at -1, high at +1), each normal with the kit's corners at 3 sigma and drawn again beyond them, and its nominal curve and monitor count are interpolated between the 15 points of the process curves. They are scaled by this run's own nominal curve and count over the table's at the corner's own process point, and then carry the die's mismatch. The core deck holds the monitor too, so each of the 30 seeds gives the monitor's current against ICTAT beside the ratio's gain and slope, and the dies are drawn from the three together (the monitor's spread is 1.83 to 1.90% and its correlation with the gain about 0.68, through the shared ICTAT mirror). Each die's monitor count is a conversion of its own through the control's sequence at 30 degC, from the oscillator deck run with the second phase on the monitor. Its trim is the monitor trim of khotsense/trim.py on the stored table. The two-point figure of the specification keeps each corner's own process with mismatch, as before.
 
@@ -209,8 +210,8 @@ khot_core, 192.9 x 146.9 um: the 37 mirror units in one common-centroid array in
 
 ![Layout of khot_comp](plots/khot_comp_layout.png)
 
-khot_comp, 84.4 x 62.2 um: the input pair (two 10/1 um units a side) and the NMOS load (two 2/2.5 um units a side), each common-centroid with a dummy at each row end, the bias units, the second stage, gate and driver beside the small nfets in the lower band, and the 32 x 32 um feed-forward capacitor under the load.
+khot_comp, 84.4 x 27.1 um: the input pair (two 10/1 um units a side) and the NMOS load (two 2/2.5 um units a side), each common-centroid with a dummy at each row end, the bias units, and the second stage, gate and driver beside the small nfets in the lower band.
 
 ![Layout of khot_timing](plots/khot_timing_layout.png)
 
-khot_timing, 94.9 x 327.5 um: the threshold resistor's segments in one array with end dummies, the timing capacitor with its ramp plate away from the switching lines, and the two steering paths into the ramp drawn alike. `make layout-plot` remakes these plots.
+khot_timing, 116.7 x 326.7 um: the threshold resistor's segments in one array with end dummies, the two halves of the timing capacitor and the lead resistor in the upper band, away from the switching lines, and the two steering paths into the ramp drawn alike. `make layout-plot` remakes these plots.
