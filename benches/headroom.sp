@@ -4,10 +4,10 @@
 .include $ROOT/circuits/khot_top.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-* each phase holds its first reset for 2 us and then runs at least three periods: 44 us at 1.1 and 1.2 v,
-* where the longest period, ctat at ff, 1.1 v, 70 degc with res and cap high, is near 9 us, and 36 us at
-* 1.5 v, where the ctat period of a 3 sigma slow die at ff_hot comes near 7 us
-.param t_phase = {vdd > 1.4 ? 36u : 44u}
+* each phase holds its first reset for 2 us and then runs at least three periods: 52 us at 1.1 and 1.2 v,
+* where the longest period, ctat at ff, 1.1 v, 70 degc with res and cap high, is near 11 us, and 44 us at
+* 1.5 v, where the ctat period of a 3 sigma slow die at ff_hot comes near 8.5 us
+.param t_phase = {vdd > 1.4 ? 44u : 52u}
 
 * then the same transient holds the outputs with run low, so the self-biased loops keep their running state:
 * both at vh/2, then the ctat output at vh + 60 mV while sel steers it to the dump, then the ptat output likewise.

@@ -1,20 +1,21 @@
 .subckt khot_timing vdd vss en en_b iptat ictat ith sel sel_b run run_b cmp ramp vth osc
 
-* timing capacitor, about 0.9 pf drawn in two halves, with the comparator's input pair and the ramp wiring beside it:
+* timing capacitor, about 1.2 pf drawn in two halves, with the comparator's input pair and the ramp wiring beside it:
 * a 32-period conversion at ff_hot must end within 0.6 ms with the 3 sigma comparator offset,
-* which moves the threshold by about 8%
-xct ramp vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
-xcl store vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+* which moves the threshold by about 8%. 17.1 um a side rather than 15: the slower ramp overshoots the threshold
+* by less in the comparator's delay, which keeps the outputs' mean voltage near vh/2 (ramp_headroom at ss_cold)
+xct ramp vss sky130_fd_pr__cap_mim_m3_1 w=17.1 l=17.1
+xcl store vss sky130_fd_pr__cap_mim_m3_1 w=17.1 l=17.1
 
-* lead resistor, 4 x 299 kohm
+* lead resistor, 3 x 299 kohm
 * the stored half charges through it, so the ramp runs i x r ahead of the stored charge and the comparator
-* trips about 200 ns early. that lead is a fixed time and cancels the comparator's delay and the reset, which
-* would otherwise bend the period ratio over temperature. sized on the extracted comparator for the flattest
-* ratio at tt
+* trips early by r times the stored half, about 0.9 mohm x 0.6 pf. that lead is a fixed time and cancels the
+* comparator's delay and the reset, which would otherwise bend the period ratio over temperature. sized on the
+* extracted comparator for the flattest ratio at tt with 15 um halves and four units; three units keep the same
+* lead time with the larger halves
 xrl0 ramp l1 vss sky130_fd_pr__res_high_po w=0.35 l=300
 xrl1 l1 l2 vss sky130_fd_pr__res_high_po w=0.35 l=300
-xrl2 l2 l3 vss sky130_fd_pr__res_high_po w=0.35 l=300
-xrl3 l3 store vss sky130_fd_pr__res_high_po w=0.35 l=300
+xrl2 l2 store vss sky130_fd_pr__res_high_po w=0.35 l=300
 
 * reset while cmp or rst is high, or run is low
 * cmp discharges the ramp at once, 4 um for a tau under 1 ns, and rst holds it for the fixed time

@@ -398,10 +398,14 @@ run that covers it.
        comparator mismatch.
      - serious for the performance
      - The feed-forward capacitor is gone. The timing capacitor is split in
-       two halves, one charged through a 1.2 Mohm lead resistor, so the ramp
-       runs I x R ahead of the stored charge and the comparator trips a fixed
-       time early. The bow is 0.011, 0.038 and 0.100% (bow bench, every block
-       extracted). The model draws each die's comparator and timing block
+       two halves, one charged through a lead resistor, so the ramp runs
+       I x R ahead of the stored charge and the comparator trips a fixed time
+       early. With 15 um halves and a 1.2 Mohm lead the bow was 0.011, 0.038
+       and 0.100% (bow bench, every block extracted), but the ramp now ran
+       35 to 38 mV past VH at ss_cold and ramp_headroom missed (0.330%); the
+       halves grew to 17.1 um with a 0.9 Mohm lead, which gives a bow of
+       0.013, 0.037 and 0.104% and ramp_headroom 0.165 to 0.255% (the note on
+       the ramp headroom after the lead resistor). The model draws each die's comparator and timing block
        from 20 mismatch seeds and prints each term's share of the two-point
        error.
      - ratio_bow at every corner; trim_error with the oscillator varied; the

@@ -105,7 +105,7 @@ def crossing_rows(specs, benches):
         row, spec = next(((row, spec) for row, spec in members if not narrowed(spec)), members[0])
         notes = [row.get("about", "").rstrip(".")] if row.get("about") else []
         if narrowed(spec):
-            notes.append(f"The specification sets it {narrowed(spec)}")
+            notes.append(f"The sign-off judges it {narrowed(spec)}")
         for other, other_spec in members:
             if other is not row:
                 notes.append(f"The same bar is set by {other['name']}" + f", {narrowed(other_spec)}" * bool(narrowed(other_spec)))
@@ -420,7 +420,7 @@ def document(config, results, netlist, made=""):
              "the rows of the model, agreement, logic and flow, which are not block benches"]
     lines += [
         "## Scope", "",
-        "Every row is judged at every crossing that runs its bench, including a row that the specification sets at "
+        "Every row is judged at every crossing that runs its bench, including a row that the sign-off judges at "
         "fewer corners, so a miss there is a finding to review rather than a failed sign-off. A row with samples is "
         "judged without mismatch against the bar of its plain row. A row with its own supply (at 1.2 V) is judged at "
         "that supply with the crossing's process, temperature and passives, and its figure at the crossing's supply is "

@@ -3,12 +3,12 @@
 khotsense is an on-die temperature sensor for SKY130 built for a wireless sensor node that runs from an RF energy harvester and a small rechargeable cell. It converts die temperature into a count N = W x IPTAT/ICTAT using only MOS devices in subthreshold, on a supply of 1.1 to 1.5 V and under 3 uW. A PTAT beta multiplier and a CTAT VGS/R loop make the two currents, long-channel PMOS mirrors copy them out, and one relaxation oscillator turns each current into a period. The conversion control counts clocks over W CTAT periods and then counts PTAT periods over the same clocks, so the clock, the timing capacitor, the comparator threshold and the resistor sheet value cancel to first order. A two-point trim of 1/N = a/T + b at 10 and 60 degC gives the temperature. A process monitor, a resistor from the supply that charges the same oscillator in place of IPTAT, is read as a third conversion through the same counters and lets a one-point trim at 30 degC take each part's curve from a stored table.
 
 ```
-+------------------------------------- khot_analog, drawn macro, 590.3 x 380.0 um --------------------------------------+
++------------------------------------- khot_analog, drawn macro, 611.3 x 373.6 um --------------------------------------+
 |                                                                                                                       |
 |  +----------------- khot_core ------------------+   +- khot_monitor -+   +------- khot_timing -------+   +- khot_comp -+ |
 |  | PTAT beta multiplier ---- iptat -------------+---| pass (mon_b) --+---| steering (sel) --> ramp --+---| inp         | |
 |  | CTAT VGS/R loop --------- ictat -------------+---| pass (mon_b) --+---| cap_mim_m3_1 ramp         |   |             | |
-|  |                                              |   | vdd -> 12 Mohm |   |                           |   |             | |
+|  |                                              |   | vdd -> 12 Mohm |   | lead 0.9 Mohm -> store cap|   |             | |
 |  |                                              |   |  -> steered    |   |                           |   |             | |
 |  |                                              |   |   (mon)        |   |                           |   |             | |
 |  |                          ith ----------------+---+----------------+---| res_high_po --> vth ------+---| inn     out | |
@@ -51,22 +51,22 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the design, the ports
 
 Every row of the specification is met, its stretch row on the one-point trim included: with the process monitor the one-point trim at 30 degC errs 2.85 to 2.90 degC at 3 sigma over a lot drawn across the kit's process corners and mismatch, against 7.7 degC on the stored typical curve alone. It misses the project's aim of 1.5 degC, because b/a follows the PMOS and resistor corners as well as the lvt NMOS threshold that the monitor count reads (the design note on the monitor trim's process residual). The project's stretch row on the spread of IPTAT/ICTAT misses (0.029 against 0.02; the design note on the ratio spread's sizing). Two rows of the project's own miss and stay on signoff/pending, which CI prints after every run: the dead time of each phase, which the timing block's sign-off holds to 1% of the period. With the drawn comparator it is 1.1 to 1.4% at tt, 0.5 to 1.2% at ff_hot and 3.6 to 3.7% at ss_cold (`signoff run signoff/khot_timing.toml`), after three recorded attempts (the design note on the comparator's delay from its drawn wiring); the code rows above carry its effect and hold.
 
-The benches were also run at ten crossings of the ranges that the locked corners do not cover. `make crossings` runs them outside CI and writes doc/crossings.md. Its last run (2026-12-22, on commit e8966b9, every analog block extracted) met every row of the specification at every crossing that runs its bench, and the monitor conversion met its rows at the six ss and ff crossings. The project's headroom rows, which are set at ss_cold, missed at three crossings: the oscillating current fell 0.33 to 0.37% below the DC one at ff, 1.1 V, 70 degC with res and cap high, at ff, 1.5 V, 70 degC with res and cap low and at fs, 1.2 V, 27 degC (against 0.3%), and at ff, 1.5 V, 70 degC with res and cap low the current held at VH + 60 mV fell 3.65% (against 2%). Their cause has not been analysed, and they are listed on signoff/pending. The power stretch row, set at tt, reads up to 2.68 uW at the 1.5 V crossings and gates nothing. The headroom bench, run at ff_hot for the conversion time over 30 samples, also prints top drops above 2% on some dies, which no row judges there and whose cause was not found.
+The benches were also run at ten crossings of the ranges that the locked corners do not cover. `make crossings` runs them outside CI and writes doc/crossings.md. Its last run (2026-12-23, on the design of commit 9e57193, every analog block extracted, 14 minutes with 7 jobs) met every row of the specification at every crossing that runs its bench, the monitor conversion's rows at the six ss and ff crossings and the project's bow row at all ten (0.009 to 0.110%, worst at ff, 1.1 V, 70 degC with res and cap high). The project's headroom row, which the sign-off judges at ss_cold, missed at five crossings on the nominal die: the oscillating current fell 0.304 to 0.340% below the DC one (against 0.3%) at ss, 1.1 V, 70 degC, at ff, 1.1 V, 0 degC, at ff, 1.5 V, 70 degC with res and cap low, at tt, 1.2 V, 27 degC with res and cap low and at sf, 1.2 V, 27 degC. At every crossing both phases lose current while oscillating, PTAT more than CTAT, and the ramp peaks 11 to 27 mV above VH; no run has isolated the cause, and the row is listed on signoff/pending. The current held at VH + 60 mV met its row at all ten (0.77 to 1.45%). The power stretch row, set at tt, reads up to 2.68 uW at the 1.5 V crossings and gates nothing.
 
 ## Layout
 
-Every analog block is drawn by a short gdstk script in layout/ (khot_core.py, khot_startup.py, khot_comp.py, khot_timing.py, khot_monitor.py), on the shared device, strap and channel primitives of layout/devices.py, and layout/khot_analog.py joins them into one macro. Each script reads the devices of its block from the schematic and stops if one has no place. `make layout` writes the GDS files and the macro's LEF abstract under build/layout, which are never committed. In khot_core the 37 mirror units share one common-centroid array inside a ring of dummies, the beta multiplier's 2 and 24 units form a common-centroid array with dummies, and the PTAT and CTAT res_high_po segments are interdigitated in one array with end dummies. In khot_comp the input pair and the load are each common-centroid with dummies. In khot_timing the two steering paths into the ramp are drawn alike, and the threshold resistor's segments lie in one array with end dummies. In khot_monitor the two pass switches sit side by side in one orientation, and the 44 resistor segments lie in one array with end dummies.
+Every analog block is drawn by a short gdstk script in layout/ (khot_core.py, khot_startup.py, khot_comp.py, khot_timing.py, khot_monitor.py), on the shared device, strap and channel primitives of layout/devices.py, and layout/khot_analog.py joins them into one macro. Each script reads the devices of its block from the schematic and stops if one has no place. `make layout` writes the GDS files and the macro's LEF abstract under build/layout, which are never committed. In khot_core the 37 mirror units share one common-centroid array inside a ring of dummies, the beta multiplier's 2 and 24 units form a common-centroid array with dummies, and the PTAT and CTAT res_high_po segments are interdigitated in one array with end dummies. In khot_comp the input pair and the load are each common-centroid with dummies. In khot_timing the two steering paths into the ramp are drawn alike, the timing capacitor is two 17.1 x 17.1 um cap_mim_m3_1 halves, the ramp half on the comparator's input and the store half behind a 0.9 Mohm lead resistor of three res_high_po units, and the threshold resistor's segments lie in one array with end dummies. In khot_monitor the two pass switches sit side by side in one orientation, and the 44 resistor segments lie in one array with end dummies.
 
-| Cell | Size (um) | DRC (Magic full, KLayout deck) | LVS (netgen, parallel units merged) | Extracted wiring | Row on the cell alone |
+| Cell | Size (um) | DRC (Magic full, KLayout deck) | LVS (netgen, as the sign-off counts) | Extracted wiring | Row on the cell alone |
 |---|---|---|---|---|---|
-| khot_core | 192.9 x 146.9 | no violation | 41 devices, 21 nets match | 1667 fF | residual 0.51 / 0.40 / 0.63 degC |
-| khot_startup | 56.1 x 36.0 | no violation | 37 devices, 23 nets match | 195 fF | (with khot_core) |
-| khot_comp | 84.4 x 62.2 | no violation | 34 devices, 18 nets match | 333 fF | offset sigma 3.49 / 3.56 / 3.41 mV |
-| khot_timing | 94.9 x 327.5 | no violation | 47 devices, 25 nets match | 233 fF | dead time 1.11 / 3.67 / 0.50 % (CTAT), missed |
+| khot_core | 192.9 x 146.9 | no violation | 143 devices, 16 ports match | 1667 fF | residual 0.51 / 0.40 / 0.63 degC |
+| khot_startup | 56.1 x 36.0 | no violation | 27 devices, 10 ports match | 195 fF | (with khot_core) |
+| khot_comp | 84.4 x 27.1 | no violation | 33 devices, 8 ports match | 218 fF | offset sigma 4.72 / 4.76 / 4.67 mV |
+| khot_timing | 116.7 x 326.7 | no violation | 60 devices, 15 ports match | 244 fF | dead time 8.0 / 11.0 / 6.1 % (CTAT), 9.3 / 9.8 / 11.2 % (PTAT), missed |
 | khot_monitor | 41.6 x 316.9 | no violation | 48 devices, 8 ports match | 50 fF | leak into the PTAT path 0.0014 / 0.0014 / 0.0028 %, pass-switch drop 0.70 / 10.9 / 0.11 mV |
-| khot_analog | 590.3 x 380.0 | no violation | 324 devices, 8 ports match | 4633 fF | CTAT period 4.94 / 3.73 / 6.54 us, PTAT period 4.31 / 4.40 / 3.21 us, monitor period 5.18 / 5.39 / 3.46 us |
+| khot_analog | 611.3 x 373.6 | no violation | 331 devices, 8 ports match | 4487 fF | CTAT period 4.86 / 3.62 / 6.37 us, PTAT period 4.25 / 4.29 / 3.14 us, monitor period 5.06 / 5.26 / 3.28 us |
 
-Figures are at tt / ss_cold / ff_hot, from `signoff run` of signoff/khot_core.toml, khot_comp.toml, khot_timing.toml, khot_monitor.toml and khot_analog.toml, each of kind analog. khot_core, khot_comp, khot_monitor and khot_analog give SIGNOFF PASS; khot_timing gives SIGNOFF OPEN with its dead-time rows on the pending list. In signoff/khotsense.toml the five leaf cells carry their layout keys, so every bench simulates their extraction. The macro has a configuration of its own, because a listed parent hides its children's layout; it also runs the LEF check. Planted layout faults: a core mirror unit without its gate contact, and the two straps into the timing block crossed in the macro, each fail LVS.
+Figures are at tt / ss_cold / ff_hot, from `signoff run` of signoff/khot_core.toml, khot_comp.toml, khot_timing.toml, khot_monitor.toml and khot_analog.toml, each of kind analog, in the run of .ci/run on a clean clone of commit 2fcdca8 (2026-12-23). khot_core, khot_comp, khot_monitor and khot_analog give SIGNOFF PASS; khot_timing gives SIGNOFF OPEN with its dead-time rows on the pending list. In signoff/khotsense.toml the five leaf cells carry their layout keys, so every bench simulates their extraction. The macro has a configuration of its own, because a listed parent hides its children's layout; it also runs the LEF check. Planted layout faults: a core mirror unit without its gate contact, and the two straps into the timing block crossed in the macro, each fail LVS.
 
 The macro places the blocks in one row (khot_startup, khot_core, khot_monitor, khot_timing, khot_comp and eight kit inverters between tap cells) under met3 trunks, and its eight pins (vdda, vddd, vss, enable, sel_in, run_in, mon_in, osc_out) are met3 bars at the left edge, near the top. The core's two currents reach the timing block through the monitor on four straps drawn alike in pairs. The datasheet gives their functions.
 

@@ -6,7 +6,7 @@ khotsense is an all-MOS temperature sensor for SKY130, built for a wireless sens
 
 Two self-biased loops in weak inversion make the currents. A beta multiplier of nfet_01v8_lvt units (2 against 24 units) sets a PTAT delta VGS across a res_high_po resistor, and a second loop forces the VGS of an nfet_01v8_lvt diode across a resistor of the same type, which gives the CTAT current. Long-channel pfet_01v8_lvt mirrors copy both currents out, with no cascode, because 1.1 V at the slow corner and 0 degC leaves no room for one. A diode-chain start-up serves both loops and releases each once it conducts.
 
-One relaxation oscillator turns each current into a period. The selected current charges a cap_mim_m3_1 timing capacitor, and a two-stage comparator with hysteresis resets it when the ramp reaches a threshold made by a CTAT copy across res_high_po. The CTAT period is therefore C R_th times a mirror ratio and follows the passives alone. The control (khot_ctrl, SystemVerilog) first counts clocks M over W CTAT periods and then counts PTAT periods over the same M clocks. The clock period, the capacitor, the comparator threshold and the resistor sheet value appear in both periods and cancel to first order. The oscillator's dead time (the comparator's delay past the threshold and the reset) adds to both periods and does not cancel, and the model carries it. The timing capacitor is drawn in two halves: the comparator watches one, and the other charges through a 1.2 Mohm lead resistor, so the ramp runs I x R ahead of the stored charge and the comparator trips about 200 ns early. That lead is a fixed time in every period, and it cancels most of the comparator's delay, which is nearly linear in the ramp slope. The oscillator's ratio factor, its period ratio over the core's DC current ratio, then departs from a line in temperature by at most 0.1%, which the two-point trim cannot remove (see the oscillator figures below).
+One relaxation oscillator turns each current into a period. The selected current charges a cap_mim_m3_1 timing capacitor, and a two-stage comparator with hysteresis resets it when the ramp reaches a threshold made by a CTAT copy across res_high_po. The CTAT period is therefore C R_th times a mirror ratio and follows the passives alone. The control (khot_ctrl, SystemVerilog) first counts clocks M over W CTAT periods and then counts PTAT periods over the same M clocks. The clock period, the capacitor, the comparator threshold and the resistor sheet value appear in both periods and cancel to first order. The oscillator's dead time (the comparator's delay past the threshold and the reset) adds to both periods and does not cancel, and the model carries it. The timing capacitor is drawn in two halves: the comparator watches one, and the other charges through a 0.9 Mohm lead resistor, so the ramp runs I x R ahead of the stored charge and the comparator trips about 200 ns early. That lead is a fixed time in every period, and it cancels most of the comparator's delay, which is nearly linear in the ramp slope. The oscillator's ratio factor, its period ratio over the core's DC current ratio, then departs from a line in temperature by at most 0.11%, which the two-point trim cannot remove (see the oscillator figures below).
 
 The process monitor (khot_monitor) sits in both current paths between the core and the timing block. In a normal conversion two identical 6/0.5 um pass switches carry IPTAT and ICTAT through it, so both phases carry the same switch charge on the ramp. In the second phase of a monitor conversion both switches open and a chain of 44 res_high_po segments (about 12 Mohm) charges the ramp from the supply instead of IPTAT. The monitor count is then N_mon = W x Tctat / Tmonitor, about W x VDD x R_ctat / (R_monitor x VGS) at the CTAT sensor's operating point, because Tctat is C VH / ICTAT and the monitor period is close to R_monitor C VH / VDD. The capacitor, the threshold and the comparator's offset cancel to first order, the resistor sheet value cancels against the CTAT loop's resistor, and the supply is the tester's 1.2 V at the trim. What is left is the VGS of the lvt CTAT sensor, whose threshold sets b/a of the curve and moves with process.
 
@@ -15,7 +15,7 @@ The process monitor (khot_monitor) sits in both current paths between the core a
 | khot_core | PTAT beta multiplier, CTAT loop, output mirrors (6 PTAT and 5 CTAT units to the oscillator, 6 CTAT units for the threshold) with 6/0.5 um output switches, power-down | extracted layout, 192.9 x 146.9 um |
 | khot_startup | diode-chain start-up, one injection and one release path for each loop | extracted layout, 56.1 x 36.0 um |
 | khot_comp | two-stage continuous-time comparator, PMOS input pair of two 10/1 um units a side and NMOS load, both common-centroid with dummies, switched-sink hysteresis | extracted layout, 84.4 x 27.1 um |
-| khot_timing | timing capacitor in two 15 x 15 um halves (about 0.9 pF drawn), one behind a 1.2 Mohm lead resistor, each with its own reset switches, reset one-shot, steering and dump switches drawn alike for both phases, 2.99 Mohm threshold resistor in one array with end dummies, osc pulse stretcher | extracted layout, 116.7 x 326.7 um |
+| khot_timing | timing capacitor in two 17.1 x 17.1 um halves (about 1.2 pF drawn), one behind a 0.9 Mohm lead resistor, each with its own reset switches, reset one-shot, steering and dump switches drawn alike for both phases, 2.99 Mohm threshold resistor in one array with end dummies, osc pulse stretcher | extracted layout, 120.0 x 326.7 um |
 | khot_monitor | two 6/0.5 um pass switches, one in each current path, and a 44-segment res_high_po chain from the supply with a switch at each end, in one array with end dummies | extracted layout, 41.6 x 316.9 um |
 | khot_analog | the five analog blocks and eight kit inverters (sky130_fd_sc_hd__inv_1) at the logic interface in one drawn macro, with a LEF abstract that obstructs li1 to met5 | extracted layout, 611.3 x 373.6 um |
 | khot_ctrl | conversion control | RTL in Icarus; routed on sky130_fd_sc_hd by the OpenROAD flow |
@@ -48,7 +48,7 @@ khot_analog (circuits/khot_analog.spice, drawn by layout/khot_analog.py) holds e
 | mon_in | in | from the control's mon: high opens both pass switches of the monitor and charges the ramp from the monitor resistor in the second phase; it must be low while enable is low |
 | osc_out | out | one pulse per oscillator period, to the control |
 
-The macro is 590.3 x 380.0 um (224,307 um2). `signoff run signoff/khot_analog.toml` passes DRC in Magic's full rules and the KLayout deck, LVS against circuits/khot_analog.spice (324 devices and 8 ports match), extraction (4,633 fF of wiring) and the LEF check, and simulates the macro alone from its extraction: the CTAT period is 4.94, 3.73 and 6.54 us, the PTAT period 4.31, 4.40 and 3.21 us and the monitor period 5.18, 5.39 and 3.46 us at tt, ss_cold and ff_hot, with sel, run and mon driven through the logic pins (the project's rows: CTAT period at most 9 us, PTAT and monitor periods at least 1.5 us). A planted fault that crosses the two straps into the timing block fails its LVS. These figures come from the runs of the two sign-off configurations on the present layout, 2026-12-22.
+The macro is 611.3 x 373.6 um (228,383 um2). `signoff run signoff/khot_analog.toml` passes DRC in Magic's full rules and the KLayout deck, LVS against circuits/khot_analog.spice (331 devices and 8 ports match), extraction (4,487 fF of wiring) and the LEF check, and simulates the macro alone from its extraction: the CTAT period is 4.86, 3.62 and 6.37 us, the PTAT period 4.25, 4.29 and 3.14 us and the monitor period 5.06, 5.26 and 3.28 us at tt, ss_cold and ff_hot, with sel, run and mon driven through the logic pins (the project's rows: CTAT period at most 9 us, PTAT and monitor periods at least 1.5 us). A planted fault that crosses the two straps into the timing block fails its LVS. These figures come from the run of .ci/run on a clean clone of commit 2fcdca8, 2026-12-23.
 
 ![Floor plan of khot_analog](plots/khot_analog_layout.png)
 

@@ -48,3 +48,7 @@ Figures are the bow over 0, 10, 20, 35, 50, 60 and 70 degC. Unless marked as the
 The 16 um feed-forward capacitor looked good on the schematic, but only because its logarithmic lead and the comparator's slew-like lag cancelled. The comparator was still 70 to 195 ns late (dead time from 5 mV below the threshold), and that balance shifts with the drawn wiring, so it was not kept. The 2.84% at ff_hot came from one runt reset at 0 degC. With more tail current, a third pull-up unit on the second stage or stronger first-stage diodes, the comparator's departure from a line in the slope fell only from 0.33 to between 0.27 and 0.32 mV (comparator schematic with the extracted wiring capacitances added, tt), so none was kept.
 
 With the 10 ns step and the default reltol of 1e-3, the ideal-source deck scattered the ratio factor by about 0.1% from one temperature to the next with the extracted comparator and the 1.2 Mohm lead (0.192% at tt against 0.056% with reltol 1e-4 and a 2 ns step). The bow bench runs the real-core deck with its 10 ns step and reltol 1e-4; at tt that reltol gave the same ratio factors as 1e-5 within 0.003% on the design before this change.
+
+## Later change
+
+The 15 um halves and the 1.2 Mohm lead made the ramp overshoot VH by 35 to 38 mV at ss_cold, and the project's row ramp_headroom missed. The halves are now 17.1 um a side and the lead is three units (0.9 Mohm), which keeps the lead time within 3%. The bow is then 0.013, 0.037 and 0.104% at tt, ss_cold and ff_hot (bow bench, extracted). The note on the ramp headroom after the lead resistor gives the runs.
