@@ -51,7 +51,7 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the design, the ports
 
 Every row of the specification is met, its stretch row on the one-point trim included: with the process monitor the one-point trim at 30 degC errs 2.85 to 2.90 degC at 3 sigma over a lot drawn across the kit's process corners and mismatch, against 7.7 degC on the stored typical curve alone. It misses the project's aim of 1.5 degC, because b/a follows the PMOS and resistor corners as well as the lvt NMOS threshold that the monitor count reads (the design note on the monitor trim's process residual). The project's stretch row on the spread of IPTAT/ICTAT misses (0.029 against 0.02; the design note on the ratio spread's sizing). Two rows of the project's own miss and stay on signoff/pending, which CI prints after every run: the dead time of each phase, which the timing block's sign-off holds to 1% of the period. With the drawn comparator it is 1.1 to 1.4% at tt, 0.5 to 1.2% at ff_hot and 3.6 to 3.7% at ss_cold (`signoff run signoff/khot_timing.toml`), after three recorded attempts (the design note on the comparator's delay from its drawn wiring); the code rows above carry its effect and hold.
 
-The benches were also run at ten crossings of the ranges that the locked corners do not cover. `make crossings` runs them outside CI and writes doc/crossings.md. Its last run (2026-12-23, on the design of commit 9e57193, every analog block extracted, 14 minutes with 7 jobs) met every row of the specification at every crossing that runs its bench, the monitor conversion's rows at the six ss and ff crossings and the project's bow row at all ten (0.009 to 0.110%, worst at ff, 1.1 V, 70 degC with res and cap high). The project's headroom row, which the sign-off judges at ss_cold, missed at five crossings on the nominal die: the oscillating current fell 0.304 to 0.340% below the DC one (against 0.3%) at ss, 1.1 V, 70 degC, at ff, 1.1 V, 0 degC, at ff, 1.5 V, 70 degC with res and cap low, at tt, 1.2 V, 27 degC with res and cap low and at sf, 1.2 V, 27 degC. At every crossing both phases lose current while oscillating, PTAT more than CTAT, and the ramp peaks 11 to 27 mV above VH; no run has isolated the cause, and the row is listed on signoff/pending. The current held at VH + 60 mV met its row at all ten (0.77 to 1.45%). The power stretch row, set at tt, reads up to 2.68 uW at the 1.5 V crossings and gates nothing.
+The benches were also run at ten crossings of the ranges that the locked corners do not cover. `make crossings` runs them outside CI and writes doc/crossings.md. Its last run (2026-12-23, on the design of commit ace1df6, every analog block extracted, 20 minutes with 5 jobs) met every row of the specification at every crossing that runs its bench, the monitor conversion's rows at the six ss and ff crossings, and the project's rows at every crossing: the bow 0.008 to 0.119% (worst at ff, 1.1 V, 70 degC with res and cap high, against 0.2%), the oscillating current 0.197 to 0.280% below the DC one (against 0.3%) and the current held at VH + 60 mV 0.77 to 1.45% below it (against 2%). The 32-period conversion takes up to 0.489 ms, at ff, 1.1 V, 70 degC with res and cap high. The power stretch row, set at tt, reads up to 2.61 uW at the 1.5 V crossings and gates nothing.
 
 ## Layout
 
