@@ -385,8 +385,9 @@ run that covers it.
        oscillator, each output lifted to VH + 60 mV in turn while the other
        stays at VH/2. The post of the headroom bench, and the model's own
        runs, void a run whose log shows the transient fallback. At ff_hot the
-       top drop is now 0.76 to 0.80% over 30 samples, and no run fell back
-       (headroom bench, 30 samples at each corner).
+       top drop is now 0.76 to 0.80% over 30 samples and at ss_cold 1.35 to
+       1.48%, and no run fell back (headroom bench, 30 samples at each
+       corner, in the run of .ci/run on a clean clone of commit 00b36a0).
      - ramp_top_drop; the tests of the headroom post on a log with the
        fallback and on one without, and of the model's runs; the note on the
        headroom bench's held states.

@@ -17,7 +17,7 @@ The process monitor (khot_monitor) sits in both current paths between the core a
 | khot_comp | two-stage continuous-time comparator, PMOS input pair of two 10/1 um units a side and NMOS load, both common-centroid with dummies, switched-sink hysteresis | extracted layout, 84.4 x 27.1 um |
 | khot_timing | timing capacitor in two 17.1 x 17.1 um halves (about 1.2 pF drawn), one behind a 0.9 Mohm lead resistor, each with its own reset switches, reset one-shot, steering and dump switches drawn alike for both phases, 2.99 Mohm threshold resistor in one array with end dummies, osc pulse stretcher | extracted layout, 120.0 x 326.7 um |
 | khot_monitor | two 6/0.5 um pass switches, one in each current path, and a 44-segment res_high_po chain from the supply with a switch at each end, in one array with end dummies | extracted layout, 41.6 x 316.9 um |
-| khot_analog | the five analog blocks and eight kit inverters (sky130_fd_sc_hd__inv_1) at the logic interface in one drawn macro, with a LEF abstract that obstructs li1 to met5 | extracted layout, 611.3 x 373.6 um |
+| khot_analog | the five analog blocks and eight kit inverters (sky130_fd_sc_hd__inv_1) at the logic interface in one drawn macro, with a LEF abstract that obstructs li1 to met5 | extracted layout, 615.4 x 377.6 um |
 | khot_ctrl | conversion control | RTL in Icarus; routed on sky130_fd_sc_hd by the OpenROAD flow |
 
 ## Ports
@@ -48,7 +48,7 @@ khot_analog (circuits/khot_analog.spice, drawn by layout/khot_analog.py) holds e
 | mon_in | in | from the control's mon: high opens both pass switches of the monitor and charges the ramp from the monitor resistor in the second phase; it must be low while enable is low |
 | osc_out | out | one pulse per oscillator period, to the control |
 
-The macro is 611.3 x 373.6 um (228,383 um2). `signoff run signoff/khot_analog.toml` passes DRC in Magic's full rules and the KLayout deck, LVS against circuits/khot_analog.spice (331 devices and 8 ports match), extraction (4,487 fF of wiring) and the LEF check, and simulates the macro alone from its extraction: the CTAT period is 4.86, 3.62 and 6.37 us, the PTAT period 4.25, 4.29 and 3.14 us and the monitor period 5.06, 5.26 and 3.28 us at tt, ss_cold and ff_hot, with sel, run and mon driven through the logic pins (the project's rows: CTAT period at most 9 us, PTAT and monitor periods at least 1.5 us). A planted fault that crosses the two straps into the timing block fails its LVS. These figures come from the run of .ci/run on a clean clone of commit 2fcdca8, 2026-12-23.
+The macro is 615.4 x 377.6 um (232,366 um2). `signoff run signoff/khot_analog.toml` passes DRC in Magic's full rules and the KLayout deck, LVS against circuits/khot_analog.spice (330 devices and 8 ports match), extraction (4,612 fF of wiring) and the LEF check, and simulates the macro alone from its extraction: the CTAT period is 5.85, 4.32 and 7.73 us, the PTAT period 5.10, 5.13 and 3.80 us and the monitor period 6.18, 6.40 and 4.05 us at tt, ss_cold and ff_hot, with sel, run and mon driven through the logic pins (the project's rows: CTAT period at most 9 us, PTAT and monitor periods at least 1.5 us). A planted fault that crosses the two straps into the timing block fails its LVS. These figures come from the run of .ci/run on a clean clone of commit 00b36a0, 2026-12-23.
 
 ![Floor plan of khot_analog](plots/khot_analog_layout.png)
 
@@ -70,19 +70,24 @@ Every wait for an oscillator edge is bounded by the 12-bit clock counter. A coun
 
 ## Characteristics
 
-Every figure below comes from one run of `signoff run signoff/khotsense.toml` (in a run of .ci/run on a clean clone, 2026-12-22) on the present design, unless the row names another run, and each row names its source. "Extracted" means all five analog blocks (khot_core, khot_startup, khot_comp, khot_timing and khot_monitor) from their extracted layouts (capacitance only), with the kit inverters of the logic interface from the kit's netlist. "Model" means khotsense/model.py on its own block simulations of that run, which hold the same extracted cells. The corners are tt (tt, 1.2 V, 27 degC), ss_cold (ss, 1.1 V, 0 degC, res and cap low) and ff_hot (ff, 1.5 V, 70 degC, res and cap high). The model and the residual take every corner's process and passives at 1.2 V. Each limit is the specification's unless the row is marked as the project's own.
+Every figure below comes from one run of `signoff run signoff/khotsense.toml` (in the run of .ci/run on a clean clone of commit 00b36a0, 2026-12-23) on the present design, unless the row names another run, and each row names its source. "Extracted" means all five analog blocks (khot_core, khot_startup, khot_comp, khot_timing and khot_monitor) from their extracted layouts (capacitance only), with the kit inverters of the logic interface from the kit's netlist. "Model" means khotsense/model.py on its own block simulations of that run, which hold the same extracted cells. The corners are tt (tt, 1.2 V, 27 degC), ss_cold (ss, 1.1 V, 0 degC, res and cap low) and ff_hot (ff, 1.5 V, 70 degC, res and cap high). The model and the residual take every corner's process and passives at 1.2 V. Each limit is the specification's unless the row is marked as the project's own.
 
 ### Temperature error
 
 | Figure | Condition | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|
-| error after the two-point trim at 10 and 60 degC, with quantization of the reading and of both trim readings, largest of mean + 3 sigma over 0 to 70 degC (degC) | W = 256, 1.2 V, 1,000 dies | at most 3.0 | 1.68 | 1.78 | 0.91 | model |
-| the same with the typical curvature of the monitor table taken off each reading, the project's own (degC) | W = 256, 1.2 V, 1,000 dies | at most 3.0 | 0.76 | 0.94 | 1.04 | model |
-| error after a one-point trim at 30 degC with the process monitor, across process and mismatch, with the typical curvature taken off (degC) | W = 256, 1.2 V, 1,000 dies, each with its own process point | at most 3.0 (stretch) | 2.87 | 2.90 | 2.85 | model |
-| the same for the nominal die of the corner alone (degC) | W = 256, 1.2 V | | 0.52 | 2.67 | 2.71 | model |
-| error after a one-point trim at 30 degC on the stored typical curve alone, across process and mismatch (degC) | W = 256, 1.2 V, 1,000 dies, each with its own process point | | 7.72 | 7.72 | 7.73 | model |
-| the same on the corner's own process with mismatch, as printed before the monitor (degC) | W = 256, 1.2 V, 1,000 dies | | 2.62 | 5.55 | 8.36 | model |
-| error before trim, against the stored typical curve (degC) | W = 256, 1.2 V, 1,000 dies | | 12.7 | 25.0 | 29.6 | model |
+| error after the two-point trim at 10 and 60 degC, with quantization of the reading and of both trim readings, each die with its own comparator and timing block mismatch, largest of mean + 3 sigma over 0 to 70 degC (degC) | W = 256, 1.2 V, 1,000 dies | at most 3.0 | 1.13 | 1.22 | 1.15 | model |
+| the same with the core's mismatch held at nominal (degC) | the same | | 1.10 | 1.35 | 1.22 | model |
+| the same with the oscillator's mismatch held at nominal (degC) | the same | | 1.06 | 1.19 | 1.05 | model |
+| the same without jitter (degC) | the same | | 1.11 | 1.22 | 1.15 | model |
+| the same without quantization, the smooth code of the same periods (degC) | the same | | 0.92 | 0.80 | 1.02 | model |
+| the same for the nominal die, smooth code (degC) | W = 256, 1.2 V | | 0.62 | 0.51 | 0.71 | model |
+| the same with the typical curvature of the monitor table taken off each reading, the project's own (degC) | W = 256, 1.2 V, 1,000 dies | at most 3.0 | 0.76 | 0.96 | 0.78 | model |
+| error after a one-point trim at 30 degC with the process monitor, across process and mismatch, with the typical curvature taken off (degC) | W = 256, 1.2 V, 1,000 dies, each with its own process point | at most 3.0 (stretch) | 2.57 | 2.72 | 2.53 | model |
+| the same for the nominal die of the corner alone (degC) | W = 256, 1.2 V | | 0.39 | 1.45 | 1.78 | model |
+| error after a one-point trim at 30 degC on the stored typical curve alone, across process and mismatch (degC) | W = 256, 1.2 V, 1,000 dies, each with its own process point | | 7.64 | 7.63 | 7.73 | model |
+| the same on the corner's own process with mismatch, as printed before the monitor (degC) | W = 256, 1.2 V, 1,000 dies | | 2.12 | 5.04 | 8.55 | model |
+| error before trim, against the stored typical curve (degC) | W = 256, 1.2 V, 1,000 dies | | 12.3 | 25.2 | 29.5 | model |
 | residual of the two-point fit over 0 to 70 degC, before quantization (degC) | 1.2 V, DC, outputs at mid-swing | at most 2.0 | 0.51 | 0.40 | 0.63 | extracted |
 | the same over 30 mismatch samples, the project's own (degC) | tt, 1.2 V | at most 2.0 | 0.46 to 0.58 | | | extracted |
 | resolution, one LSB as temperature, worst over 0 to 70 degC (degC/LSB) | W = 256 | at most 0.8 | 0.53 | 0.62 | 0.45 | extracted |
@@ -90,51 +95,53 @@ Every figure below comes from one run of `signoff run signoff/khotsense.toml` (i
 | ratio shift from 1.1 to 1.5 V, as temperature (degC) | tt, DC | at most 3.0 | 0.85 | | | extracted |
 | spread of IPTAT/ICTAT, sigma/mean over 30 mismatch samples, the project's own stretch row | 27 degC | at most 0.02 (stretch) | 0.029 (missed) | | | extracted |
 
-The error after the two-point trim comes from the quantization of the three conversions (the reading and the two trim readings), from the fit residual and from the oscillator's dead time, which moves with temperature and adds to the curvature (the model takes the dead time at 0, 35 and 70 degC from its oscillator decks). The model was not rerun with its terms removed one at a time on this design. The jitter estimate of 78 to 136 ppm rms of a count window is under 0.1 LSB at W = 256. Before trim the spread of the ratio (2.9%, almost all of it a gain) and the process spread between the corners read as 13 to 30 degC at 3 sigma against the stored typical curve, so every part needs its trim.
+The error after the two-point trim comes from the quantization of the three conversions (the reading and the two trim readings), from the core's fit residual, from what is left of the oscillator's bow and from the mismatch of the core and of the comparator and timing block. The model takes the oscillator's ramp and dead time from its oscillator decks at 0, 10, 20, 35, 50, 60 and 70 degC, and each die draws its comparator and timing block from 20 fixed mismatch seeds. The rows with one term held at nominal are the same dies and draws; they show that no single term sets the figure. The quantization is the largest: each conversion truncates by up to one LSB, about 0.5 degC at W = 256. The nominal die's 0.51 to 0.71 degC is the core's own residual (0.40 to 0.63 degC) with the bow. Holding the core's mismatch at nominal does not lower the figure at ss_cold and ff_hot, because the two-point trim takes out its gain and slope. The project's aim of 1.0 degC is missed and on the pending list (the design note on the two-point error against the aim). The jitter estimate of 129 to 222 ppm rms of a count window is under 0.1 LSB at W = 256. Before trim the spread of the ratio (2.9%, almost all of it a gain) and the process spread between the corners read as 12 to 30 degC at 3 sigma against the stored typical curve, so every part needs its trim.
 
-The one-point trim with the monitor is the stretch row of the specification, and it is met, narrowly: 2.85 to 2.90 degC at 3 sigma, worst at 70 degC, against the aim of 1.5 degC that the project set itself. Without the monitor the stored typical curve alone gives 7.7 degC over the same lot, because the corners' curves differ from the stored one mainly in b/a, which one reading cannot tell from a gain. The monitor count follows the lvt NMOS threshold of the CTAT sensor, but b/a also follows the PMOS corner and the resistor corner, which the count sees less (the design note on the monitor trim's process residual gives the split and the trim methods tried). One die in 1,000 at each corner lies outside the table's span with its margin and is trimmed on the extended line, where a production test would reject it. The two-point figures with the curvature taken off show what the table's typical curvature is worth on a die whose a and b are known.
+The one-point trim with the monitor is the stretch row of the specification, and it is met: 2.53 to 2.72 degC at 3 sigma, worst at 70 degC, against the aim of 1.5 degC that the project set itself. Without the monitor the stored typical curve alone gives 7.6 to 7.7 degC over the same lot, because the corners' curves differ from the stored one mainly in b/a, which one reading cannot tell from a gain. The monitor count follows the lvt NMOS threshold of the CTAT sensor, but b/a also follows the PMOS corner and the resistor corner, which the count sees less (the design note on the monitor trim's process residual gives the split and the trim methods tried). No die of the 1,000 at any corner lies outside the table's span with its margin in this run; such a die would be trimmed on the extended line, where a production test would reject it. The two-point figures with the curvature taken off show what the table's typical curvature is worth on a die whose a and b are known.
 
-Every model figure in this section is from `signoff sim signoff/khotsense.toml model` at the three corners on the present design (2026-12-22), every analog block extracted, with the monitor table and process curves of the `make characterise` run on the same design.
+Every model figure in this section comes from the model bench of the same sign-off run, every analog block extracted, with the monitor table and process curves of the `make characterise` run on the same design (2026-12-23, commit ace1df6).
 
 ### Conversion
 
 | Figure | Condition | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|
-| code against 32 x IPTAT/ICTAT of the converting core, each current averaged over its own phase (LSB) | W = 32 | -2 to 2 | -1.28 (n = 36) | -0.18 (n = 27) | -0.48 (n = 65) | extracted |
-| the same over 5 mismatch samples, the project's own (LSB) | W = 32, tt | -2 to 2 | -1.18 to -0.70 | | | extracted |
+| code against 32 x IPTAT/ICTAT of the converting core, each current averaged over its own phase (LSB) | W = 32 | -2 to 2 | -1.26 (n = 36) | -1.23 (n = 26) | -0.39 (n = 65) | extracted |
+| the same over 5 mismatch samples, the project's own (LSB) | W = 32, tt | -2 to 2 | -1.16 to -0.68 | | | extracted |
 | model code less transistor code (LSB) | W = 32, tt | -1 to 1 | 0.00 (model 36, transistors 36) | | | model and extracted |
-| conversion time, start to done (ms) | W = 32 | at most 0.6 | 0.315 | 0.238 | 0.416 | extracted |
-| the same over 5 mismatch samples, the project's own (ms) | W = 32, ff_hot | at most 0.6 | | | 0.393 to 0.422 | extracted |
-| the same at 3 sigma over 30 mismatch samples, from each die's oscillating periods through the control's sequence, the project's own (ms) | W = 32, ff_hot | at most 0.6 | | | 0.409 mean, 0.440 at +3 sigma | extracted |
-| code at 27 degC, mean over clock phases | W = 256, 1.2 V, nominal die | | 293 | 262 | 334 | model |
-| monitor conversion, code against 32 x the mean CTAT period over the mean monitor period of the same run, the project's own (LSB) | W = 32 | -2 to 2 | -0.41 (n = 30) | -0.12 (n = 22) | -0.61 (n = 60) | extracted |
-| monitor conversion time, start to done, the project's own (ms) | W = 32 | at most 0.6 | 0.316 | 0.239 | 0.416 | extracted |
-| analog power during a monitor conversion, the project's own (uW) | W = 32, 1.2 V, 27 degC | at most 3 | 1.48 | | | extracted |
-| jitter estimate of a count window, CTAT / PTAT (ppm rms) | W = 256, .noise | | 92 / 119 | 78 / 123 | 136 / 116 | model (an estimate from .noise) |
+| conversion time, start to done (ms) | W = 32 | at most 0.6 | 0.374 | 0.279 | 0.487 | extracted |
+| the same over 5 mismatch samples, the project's own (ms) | W = 32, ff_hot | at most 0.6 | | | 0.475 to 0.497 | extracted |
+| the same at 3 sigma over 30 mismatch samples, from each die's oscillating periods through the control's sequence, the project's own (ms) | W = 32, ff_hot | at most 0.6 | | | 0.490 mean, 0.536 at +3 sigma | extracted |
+| code at 27 degC, mean over clock phases | W = 256, 1.2 V, nominal die | | 293 | 262 | 332 | model |
+| monitor conversion, code against 32 x the mean CTAT period over the mean monitor period of the same run, the project's own (LSB) | W = 32 | -2 to 2 | -0.14 (n = 30) | -0.48 (n = 21) | -0.93 (n = 60) | extracted |
+| monitor conversion time, start to done, the project's own (ms) | W = 32 | at most 0.6 | 0.376 | 0.281 | 0.487 | extracted |
+| analog power during a monitor conversion, the project's own (uW) | W = 32, 1.2 V, 27 degC | at most 3 | 1.44 | | | extracted |
+| jitter estimate of a count window, CTAT / PTAT (ppm rms) | W = 256, .noise | | 161 / 169 | 129 / 164 | 222 / 169 | model (an estimate from .noise) |
 
-The code error of a conversion includes the truncation of the count, which alone lies between 0 and -1 LSB. A 256-period conversion takes about 7.8 times as long as a 32-period one (514 against 66 oscillator periods), about 2.5 ms at tt and 3.2 ms at ff_hot. These two figures are scaled from the 32-period conversion times, not simulated. The conversion time at 3 sigma comes from the headroom bench, which runs the whole analog circuit with each die's mismatch (core and comparator) for a few periods of each phase and adds the control's sequence: 65 CTAT periods, one PTAT period and a fixed 18 us of synchronisers and handshakes, which was set on the design before the monitor so that the nominal die at ff_hot gave 0.400 ms against 0.4005 ms from its whole conversion (headroom and convert benches, ff_hot, every analog block extracted); it was not set again.
+The code error of a conversion includes the truncation of the count, which alone lies between 0 and -1 LSB. A 256-period conversion takes about 7.8 times as long as a 32-period one (514 against 66 oscillator periods), about 2.9 ms at tt and 3.8 ms at ff_hot. These two figures are scaled from the 32-period conversion times, not simulated. The conversion time at 3 sigma comes from the headroom bench, which runs the whole analog circuit with each die's mismatch (core and comparator) for a few periods of each phase and adds the control's sequence: 65 CTAT periods, one PTAT period and a fixed 18 us of synchronisers and handshakes, which was set on the design before the monitor so that the nominal die at ff_hot gave 0.400 ms against 0.4005 ms from its whole conversion (headroom and convert benches, ff_hot, every analog block extracted); it was not set again. In this run the mean of the 30 dies, 0.490 ms, lies 0.003 ms above the nominal die's whole conversion, 0.487 ms.
 
 ### Oscillator
 
 | Figure | Condition | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|
-| comparator offset, sigma of the rising trip over 30 mismatch samples, the project's own (mV) | every corner | at most 6 | 3.49 | 3.56 | 3.41 | extracted |
-| trip of the nominal comparator against the threshold, the project's own (mV) | every corner | -5 to 5 | -1.04 | -1.81 | +0.24 | extracted |
-| dead time, from the ramp crossing the threshold (or its peak, where the comparator trips below it) to the end of the reset, CTAT / PTAT, the project's own rows of the timing block (% of the period) | timing block and comparator with the core's currents as sources | at most 1 | 1.11 / 1.37 (missed) | 3.67 / 3.58 (missed) | 0.50 / 1.18 (missed) | extracted, `signoff run signoff/khot_timing.toml` |
-| the same in ns | the same | | 44 / 46 | 107 / 116 | 28 / 32 | extracted, the same run |
-| dead time, CTAT / PTAT / monitor (ns) | at the corner's temperature, 1.2 V, real core (the monitor at 30 degC) | | 42 / 44 / 41 | 47 / 44 / 39 | 45 / 46 / 42 | model's oscillator deck, extracted |
-| comparator trip against the threshold while oscillating, CTAT / PTAT (mV) | the same | | -1.4 / -0.9 | +3.3 / +4.3 | -2.3 / -5.0 | model's oscillator deck, extracted |
-| mean output current of the worse phase while oscillating, against the same die's DC current at VH/2, the project's own (%) | ss_cold, 30 mismatch samples | at most 0.3 | | 0.097 to 0.250 | | extracted, `signoff sim signoff/khotsense.toml headroom --corner ss_cold --samples 30` on the present bench |
-| drop of the worse output current held at VH + 60 mV against VH/2, the project's own (%) | the same | at most 2 | | 1.35 to 1.44 | | extracted, the same run |
+| comparator offset, sigma of the rising trip over 30 mismatch samples, the project's own (mV) | every corner | at most 6 | 4.72 | 4.76 | 4.67 | extracted |
+| trip of the nominal comparator against the threshold, the project's own (mV) | every corner | -5 to 5 | -0.12 | -1.04 | +0.99 | extracted |
+| bow of the ratio factor (period ratio of the two phases over the core's DC current ratio) from its line through 10 and 60 degC, largest over 0, 10, 20, 35, 50, 60 and 70 degC, the project's own (%) | the corner's supply, real core | at most 0.2 | 0.013 (at 70 degC) | 0.037 (at 0 degC) | 0.104 (at 70 degC) | extracted, bow bench |
+| spread of the bow at 35 degC between the 20 mismatch seeds of the comparator and timing block, sigma (%) | 1.2 V, ideal sources at the nominal core's currents | | 0.071 | 0.044 | 0.043 | model |
+| dead time, from the ramp crossing the threshold (or its peak, where the comparator trips below it) to the end of the reset, CTAT / PTAT, the project's own rows of the timing block (% of the period) | timing block and comparator with the core's currents as sources | at most 1 | 6.50 / 7.55 (missed) | 8.92 / 7.98 (missed) | 5.00 / 9.17 (missed) | extracted, `signoff run signoff/khot_timing.toml` |
+| the same in ns | the same | | 318 / 312 | 309 / 312 | 341 / 297 | extracted, the same run |
+| dead time, the period less the ramp time, CTAT / PTAT / monitor (ns) | at the corner's temperature, 1.2 V, real core (the monitor at 30 degC) | | 37 / 38 / 35 | 36 / 34 / 32 | 42 / 47 / 35 | model's oscillator deck, extracted |
+| comparator trip against the threshold while oscillating, CTAT / PTAT (mV) | the same | | +17.1 / +19.5 | +26.1 / +20.2 | +11.6 / +16.5 | model's oscillator deck, extracted |
+| mean output current of the worse phase while oscillating, against the same die's DC current at VH/2, the project's own (%) | ss_cold, 30 mismatch samples | at most 0.3 | | 0.165 to 0.255 | | extracted |
+| drop of the worse output current held at VH + 60 mV against VH/2, the project's own (%) | the same | at most 2 | | 1.35 to 1.48 | | extracted |
 
-The dead time adds to both periods and moves the count by about N (td/Tctat - td/Tptat). The drawn comparator's wiring roughly doubled the lag that its schematic had; the second stage now sits in the lower band with its nets on the lowest channel tracks, and the feed-forward capacitor is 32 um a side. At tt and ff_hot the dead time is 28 to 46 ns, and at ss_cold, where the ramp is five times steeper, the first stage needs about 100 ns to move. The two rows stay missed after three recorded attempts (the design note on the comparator's delay from its drawn wiring); the code rows above carry the effect and hold.
+The comparator trips about 300 ns after the ramp crosses the threshold, which the timing block's dead-time rows measure as 5.0 to 9.2% of the periods; those rows stay missed after three recorded attempts (the design note on the comparator's delay from its drawn wiring, and its best of 3.6 to 3.7% at ss_cold with the feed-forward capacitor, whose lead bent the ratio). The lead resistor starts the comparator about 200 ns early in every period, so the model's dead time, the period less the time the current needs to charge the capacitor to the threshold, is 32 to 47 ns, and the trip while oscillating lies 12 to 26 mV above the threshold. A dead time that is the same in both phases and at every temperature drops out of the two-point fit; what the fit cannot remove is the bow, 0.013 to 0.104% at the three corners (0.008 to 0.119% at the ten crossings of doc/crossings.md). At W = 256 one percent of the ratio is about 1.5 degC. The ramp runs past the threshold for the comparator's delay, and the outputs then work above VH/2 on average; the timing capacitor's 17.1 um halves keep that overshoot small enough for the headroom row (the design note on the ramp headroom after the lead resistor). The code rows above carry the dead time's effect and hold.
 
 ### Supply, start-up and power
 
 | Figure | Condition | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|
-| analog supply power during a conversion (uW) | 1.2 V, 27 degC | at most 3 (stretch 2) | 1.56 | | | extracted |
-| start-up, both loops settled and the start-up released, from the start of a 100 us supply ramp (us) | every corner | at most 200 | 133.4 | 156.0 | 137.0 | extracted |
+| analog supply power during a conversion (uW) | 1.2 V, 27 degC | at most 3 (stretch 2) | 1.52 | | | extracted |
+| start-up, both loops settled and the start-up released, from the start of a 100 us supply ramp (us) | every corner | at most 200 | 133.4 | 156.0 | 137.1 | extracted |
 | the same over 30 mismatch samples (us) | ss_cold | at most 200 | | 148.9 to 160.1 | | extracted |
 | restart after enable on a steady supply, the project's own (us) | every corner | at most 200 | 42.8 | 55.1 | 64.7 | extracted |
 | released start-up current as a share of IPTAT (%) | worse of ramp and restart | at most 1 | 0.157 | 0.123 | 0.219 | extracted |
@@ -142,7 +149,7 @@ The dead time adds to both periods and moves the count by about N (td/Tctat - td
 | loop overshoot after a current step, PTAT / CTAT (%) | every corner | at most 20 | 0.0 / 0.0 | 0.0 / 0.0 | 0.0 / 0.0 | extracted |
 | analog current with enable low, the project's own (nA) | every corner | at most 10 | 0.14 | 0.10 | 2.91 | extracted |
 
-The specification judges power at tt alone; the convert bench gives 1.64 uW at ss_cold and 2.02 uW at ff_hot. The settle wait of 256 clocks covers the restart at every corner.
+The specification judges power at tt alone; the convert bench gives 1.58 uW at ss_cold and 1.96 uW at ff_hot. The settle wait of 256 clocks covers the restart at every corner.
 
 ### Control
 
@@ -176,17 +183,17 @@ It reads the monitor table (tables/monitor_trim.csv, or `--table FILE`), fits b/
 
 | Process point, 1.2 V | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| monitor count at 30 degC, W = 256 | 246.8 | 225.3 | 273.1 | 292.7 | 202.3 |
-| b/a of the 10/60 degC line (1/K) | -0.002012 | -0.001881 | -0.002131 | -0.002104 | -0.001906 |
+| monitor count at 30 degC, W = 256 | 244.8 | 221.1 | 274.1 | 289.5 | 209.2 |
+| b/a of the 10/60 degC line (1/K) | -0.002001 | -0.001903 | -0.002110 | -0.002137 | -0.001877 |
 
-The figures are the nominal die's, res and cap typical, from the `make characterise` run recorded in the table's first line. Along ss to ff and along fs to sf the count and b/a move together, but sf reads a higher count than ff with a smaller b/a, and the resistor corners move b/a by about 4% for 2.5% of count; the line through all 15 points is what the trim uses.
+The figures are the nominal die's, res and cap typical, from the `make characterise` run recorded in the table's first line. Along ss to ff and along fs to sf a higher count comes with a more negative b/a, but the two axes do not lie on one line (fs reads a lower count than ss with a b/a of smaller magnitude, sf a higher count than ff with one of larger magnitude), and the resistor corners move b/a by about 4% for 2.5% of count; the line through all 15 points is what the trim uses.
 
 ## Model
 
 khotsense/model.py is the model of the sensor at one corner. The model bench simulates its blocks at that corner through the sign-off's own models and netlists, with all four drawn analog blocks from their extraction:
 
 - the core over 0 to 70 degC at DC with its outputs held at the oscillator's mid-swing, once at nominal and once for each of 30 fixed mismatch seeds. The ratio of each seed, against the nominal one, is fitted as a gain and a slope in temperature, and the 1,000 dies are drawn from the spread of those two numbers (fixed seed). Mirror, loop and resistor mismatch all come from these samples. The fit leaves under 0.15% of the ratio unexplained at any corner.
-- the oscillator with the real core at 0, 10, 20, 35, 50, 60 and 70 degC, giving the ramp time and the dead time of each phase. The ramp time scales with the current ratio and the dead time does not, which is how the dead time and the phase difference of the comparator's trip reach the code. Straight lines between these temperatures follow the ratio factor within 0.085% (a 5 degC scan at tt, extracted).
+- the oscillator with the real core at 0, 10, 20, 35, 50, 60 and 70 degC, giving the ramp time and the dead time of each phase. The ramp time scales with the current ratio and the dead time does not, which is how the dead time and the phase difference of the comparator's trip reach the code. Straight lines between these temperatures follow the ratio factor within 0.085% (a 5 degC scan at tt, extracted, on an earlier design of the timing block; not run again on the present one).
 - the comparator and timing block alone, fed by ideal current sources at the nominal core's DC currents, nominal and with each of 20 fixed mismatch seeds at the same temperatures and in the monitor phase at 30 degC. Each seed's ramp factor and dead time of each phase, over the nominal ones of the same deck, scale the real-core oscillator of the die that draws it, so the bow and the trips vary between dies. Each die draws one seed (fixed seed).
 - the output current noise of the core and the input noise of the comparator's first stage at the corner's temperature (.noise). ngspice has no periodic noise analysis, so the jitter is an estimate: the current noise averaged over each count window, and the comparator noise from the period's frequency up to half the inverse of the reset time, added over the periods of the window. Flicker noise below 1 Hz and the reset noise of the timing capacitor are left out.
 
@@ -202,7 +209,7 @@ N = 256 x IPTAT/ICTAT of the sensing core over 0 to 70 degC at 1.2 V at each cor
 
 ![Error after trim](plots/trim_error.png)
 
-Mean and 3 sigma of the model's error after the two-point trim and after the one-point trim on the stored typical curve, over 0 to 70 degC at each corner, 1,000 dies at 1.2 V with the 256-period window, all four analog blocks extracted. `make plots` remakes it with scripts/plot_trim.py from the model bench.
+Mean and 3 sigma of the model's error after the two-point trim and after the one-point trim at 30 degC with the process monitor, over 0 to 70 degC at each corner, 1,000 dies at 1.2 V with the 256-period window, all five analog blocks extracted. `make plots` remakes it with scripts/plot_trim.py from the model bench; this one is from its run on the design of commit 00b36a0 (2026-12-23), whose figures equal those of the sign-off run above.
 
 ![Layout of khot_core](plots/khot_core_layout.png)
 
@@ -214,4 +221,4 @@ khot_comp, 84.4 x 27.1 um: the input pair (two 10/1 um units a side) and the NMO
 
 ![Layout of khot_timing](plots/khot_timing_layout.png)
 
-khot_timing, 116.7 x 326.7 um: the threshold resistor's segments in one array with end dummies, the two halves of the timing capacitor and the lead resistor in the upper band, away from the switching lines, and the two steering paths into the ramp drawn alike. `make layout-plot` remakes these plots.
+khot_timing, 120.0 x 326.7 um: the threshold resistor's segments in one array with end dummies, the two halves of the timing capacitor and the lead resistor in the upper band, away from the switching lines, and the two steering paths into the ramp drawn alike. `make layout-plot` remakes these plots.

@@ -22,3 +22,18 @@ The nominal die alone errs 0.44 to 0.73 degC. That is the sensing core's own res
 3. The typical curvature of the monitor table taken off each reading (the project's row trim2_curvature). It gives 0.83, 1.24 and 1.00 degC: the stored curvature is the tt curve's, and at ss_cold and ff_hot the die's own curvature departs from it by about as much as it removes.
 
 Reaching 1.0 degC needs a core with a smaller residual of its own, or a longer window for the readings.
+
+## After the larger timing capacitor
+
+The timing capacitor's halves grew from 15 to 17.1 um for the headroom row (the note on the ramp headroom after the lead resistor). The model bench of the run of .ci/run on a clean clone of commit 00b36a0 (2026-12-23) then gave:
+
+| Figure (degC, 3 sigma) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| two-point error | 1.13 | 1.22 | 1.15 |
+| core held at nominal | 1.10 | 1.35 | 1.22 |
+| oscillator held at nominal | 1.06 | 1.19 | 1.05 |
+| jitter held at nominal | 1.11 | 1.22 | 1.15 |
+| quantization held at nominal (smooth code) | 0.92 | 0.80 | 1.02 |
+| nominal die, smooth code | 0.62 | 0.51 | 0.71 |
+
+The figures fell by 0.1 to 0.4 degC against the 15 um halves. No run has split why; one likely reason is that the comparator's delay, a fixed time, is a smaller share of the longer periods, so its mismatch between dies moves the ratio less. This change was made for the headroom row and is not counted as an attempt at the aim. The aim of 1.0 degC is still missed at every corner, and these are the best figures.
