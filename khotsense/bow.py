@@ -1,11 +1,10 @@
-import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 from khotsense import measure
-from khotsense.model import DECKS, SimulationError, Simulator, core_sweep, oscillator, show
+from khotsense.model import DECKS, Simulator, command_bench, core_sweep, oscillator
 
 TEMPERATURES = (0.0, 10.0, 20.0, 35.0, 50.0, 60.0, 70.0)
 
@@ -46,23 +45,11 @@ def bench(simulator):
 
 
 def main():
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
-    if missing := [name for name in names if not os.environ.get(name)]:
-        print(f"{', '.join(missing)} not set: the bow bench runs as a sign-off command bench", file=sys.stderr)
-        return 2
-    try:
-        simulator = PreciseSimulator(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
-        with np.errstate(divide="raise", invalid="raise", over="raise"):
-            figures = bench(simulator)
-    except (SimulationError, ValueError, FloatingPointError, OSError) as error:
-        print(f"bow: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        if not np.isfinite(value):
-            print(f"bow: figure {name} is not a number", file=sys.stderr)
-            return 1
-        print(f"{name} = {show(value)}")
-    return 0
+    def figures_of(environment):
+        return bench(PreciseSimulator(environment["SIGNOFF_DIR"], environment["SIGNOFF_HEADER"],
+                                      environment["SIGNOFF_NETLIST"]))
+
+    return command_bench("bow", "the bow bench", ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"), figures_of)
 
 
 if __name__ == "__main__":

@@ -149,14 +149,29 @@ def running(name, values, loop):
         raise SimulationError(f"{name}: {error}") from None
 
 
-def oscillator(simulator, core, temperature, monitor=False):
-    """Periods of each phase; with monitor, the second phase is the monitor's and its current is under iptat."""
+def core_at(core, temperature, monitor=False):
+    """The core's currents and threshold at one temperature; with monitor, the monitor's current is under iptat."""
     sweep, columns = core
     current = {name: float(np.interp(temperature, sweep, columns[name]))
                for name in ("iptat", "ictat", "imonitor", "ithreshold", "ibias")}
     if monitor:
         current["iptat"] = current["imonitor"]
-    vh = float(np.interp(temperature, sweep, columns["vthreshold"]))
+    return current, float(np.interp(temperature, sweep, columns["vthreshold"]))
+
+
+def check_phases(folder, events):
+    """Both periods, both dead times and the threshold positive, and each dead time under half its period."""
+    for name in ("period_ctat", "period_ptat", "dead_ctat", "dead_ptat", "vh"):
+        if not events[name] > 0:
+            raise SimulationError(f"{folder.name}: {name} is {events[name]:g}, not positive")
+    for phase in ("ctat", "ptat"):
+        if not events[f"dead_{phase}"] < events[f"period_{phase}"] / 2:
+            raise SimulationError(f"{folder.name}: the {phase} dead time is not under half its period")
+
+
+def oscillator(simulator, core, temperature, monitor=False):
+    """Periods of each phase; with monitor, the second phase is the monitor's and its current is under iptat."""
+    current, vh = core_at(core, temperature, monitor)
 
     # six periods of each phase, from an upper bound of the period
     ctat_bound = CAPACITANCE_BOUND * vh / current["ictat"]
@@ -168,14 +183,9 @@ def oscillator(simulator, core, temperature, monitor=False):
     name = f"{'monitor' if monitor else 'oscillator'}_{temperature:g}c"
     folder = simulator.run(name, "oscillator.sp", parameters, temperature=temperature, cells=cells)
     events = read(folder, post.read_events, folder / "oscillator.out", OSCILLATOR_EVENTS)
-    for name in ("period_ctat", "period_ptat", "dead_ctat", "dead_ptat", "vh"):
-        if not events[name] > 0:
-            raise SimulationError(f"{folder.name}: {name} is {events[name]:g}, not positive")
+    check_phases(folder, events)
     for name in ("ptat_loop", "ctat_loop"):
         running(folder.name, events[name], name)
-    for phase in ("ctat", "ptat"):
-        if not events[f"dead_{phase}"] < events[f"period_{phase}"] / 2:
-            raise SimulationError(f"{folder.name}: the {phase} dead time is not under half its period")
     events.update(current)
     return events
 
@@ -186,12 +196,7 @@ def oscillator_sources(simulator, core, temperature, seed=None, monitor=False):
     With a seed, every device of the deck takes that seed's mismatch, so it lands on these two blocks only.
     With monitor, the second phase carries the monitor's current.
     """
-    sweep, columns = core
-    current = {name: float(np.interp(temperature, sweep, columns[name]))
-               for name in ("iptat", "ictat", "imonitor", "ithreshold", "ibias")}
-    if monitor:
-        current["iptat"] = current["imonitor"]
-    vh = float(np.interp(temperature, sweep, columns["vthreshold"]))
+    current, vh = core_at(core, temperature, monitor)
     t_switch = SOURCE_SETTLE + SOURCE_PERIODS * CAPACITANCE_BOUND * vh / current["ictat"]
     t_stop = t_switch + SOURCE_SETTLE + SOURCE_PERIODS * CAPACITANCE_BOUND * vh / current["iptat"]
     parameters = {"cur_ptat": current["iptat"], "cur_ctat": current["ictat"], "cur_threshold": current["ithreshold"],
@@ -200,12 +205,7 @@ def oscillator_sources(simulator, core, temperature, seed=None, monitor=False):
     name = f"sources_{'monitor_' if monitor else ''}{temperature:g}c" + ("" if seed is None else f"_seed_{seed}")
     folder = simulator.run(name, "oscillator_sources.sp", parameters, seed=seed, temperature=temperature, cells=cells)
     events = read(folder, post.read_events, folder / "oscillator.out", SOURCE_EVENTS)
-    for name in ("period_ctat", "period_ptat", "dead_ctat", "dead_ptat", "vh"):
-        if not events[name] > 0:
-            raise SimulationError(f"{folder.name}: {name} is {events[name]:g}, not positive")
-    for phase in ("ctat", "ptat"):
-        if not events[f"dead_{phase}"] < events[f"period_{phase}"] / 2:
-            raise SimulationError(f"{folder.name}: the {phase} dead time is not under half its period")
+    check_phases(folder, events)
     events.update(current)
     return events
 
@@ -986,43 +986,50 @@ def show(value):
     return np.format_float_positional(value + 0.0, precision=6, unique=False, fractional=False, trim="-")
 
 
+def command_bench(label, what, names, figures_of):
+    """Runs a sign-off command bench: figures_of(environment) under numpy's raising error state, then its
+    figures printed as name = value. Returns 2 if an environment name is not set, 1 on an error or a figure
+    that is not a number, else 0."""
+    if missing := [name for name in names if not os.environ.get(name)]:
+        print(f"{', '.join(missing)} not set: {what} runs as a sign-off command bench", file=sys.stderr)
+        return 2
+    try:
+        with np.errstate(divide="raise", invalid="raise", over="raise"):
+            figures = figures_of(os.environ)
+    except (SimulationError, ValueError, FloatingPointError, OSError) as error:
+        print(f"{label}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            print(f"{label}: figure {name} is not a number", file=sys.stderr)
+            return 1
+        print(f"{name} = {show(value)}")
+    return 0
+
+
 def main(arguments):
     parser = argparse.ArgumentParser(prog="python3 -m khotsense.model")
     parser.add_argument("mode", choices=["bench", "agreement", "curve", "characterise", "table"])
     options = parser.parse_args(arguments)
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP")
-    if missing := [name for name in names if not os.environ.get(name)]:
-        print(f"{', '.join(missing)} not set: the model runs as a sign-off command bench", file=sys.stderr)
-        return 2
-    try:
-        temperature = float(os.environ["SIGNOFF_TEMP"])
-        simulator = Simulator(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
-        with np.errstate(divide="raise", invalid="raise", over="raise"):
-            if options.mode == "bench":
-                figures = bench(simulator, corner_temperature=temperature)
-            elif options.mode == "curve":
-                corner = os.environ.get("SIGNOFF_CORNER", "an unnamed corner")
-                note = (f"generated by `make typical-curve` from the curve bench of signoff/khotsense.toml at {corner}: "
-                        "mean code of the nominal die, 256-period window")
-                figures = curve(simulator, note)
-            elif options.mode == "characterise":
-                corner = os.environ.get("SIGNOFF_CORNER", "an unnamed corner")
-                note = (f"process point {corner}, written by the model's characterise mode: smooth code of the "
-                        "nominal die, 256-period window")
-                figures = characterise(simulator, note)
-            elif options.mode == "table":
-                figures = table_check(simulator)
-            else:
-                figures = agreement(simulator, temperature)
-    except (SimulationError, ValueError, FloatingPointError, OSError) as error:
-        print(f"model: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        if not np.isfinite(value):
-            print(f"model: figure {name} is not a number", file=sys.stderr)
-            return 1
-        print(f"{name} = {show(value)}")
-    return 0
+
+    def figures_of(environment):
+        temperature = float(environment["SIGNOFF_TEMP"])
+        simulator = Simulator(environment["SIGNOFF_DIR"], environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"])
+        corner = environment.get("SIGNOFF_CORNER", "an unnamed corner")
+        if options.mode == "bench":
+            return bench(simulator, corner_temperature=temperature)
+        if options.mode == "curve":
+            return curve(simulator, f"generated by `make typical-curve` from the curve bench of signoff/khotsense.toml "
+                                    f"at {corner}: mean code of the nominal die, 256-period window")
+        if options.mode == "characterise":
+            return characterise(simulator, f"process point {corner}, written by the model's characterise mode: "
+                                           "smooth code of the nominal die, 256-period window")
+        if options.mode == "table":
+            return table_check(simulator)
+        return agreement(simulator, temperature)
+
+    return command_bench("model", "the model", ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP"),
+                         figures_of)
 
 
 if __name__ == "__main__":

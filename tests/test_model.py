@@ -162,9 +162,12 @@ class Written:
     def run(self, name, deck, parameters=None, seed=None, temperature=None, cells=(), body=None):
         folder = self.folder / name
         folder.mkdir(parents=True, exist_ok=True)
-        for file_name, text in self.files[deck].items():
+        for file_name, text in self.outputs(deck, parameters or {}, seed, temperature).items():
             (folder / file_name).write_text(text)
         return folder
+
+    def outputs(self, deck, parameters, seed, temperature):
+        return self.files[deck]
 
 
 CORE = " temp-sweep iptat ictat imonitor ithreshold ibias ptat_loop ctat_loop vthreshold\n" + "".join(
@@ -732,7 +735,7 @@ def test_gather_raises_the_failure_and_skips_the_rest():
     assert len(started) < 50
 
 
-class Generated:
+class Generated(Written):
     """Stands in for the simulator at tt: each deck's output follows the run's temperature and seed.
 
     The core's ratio takes a gain and a slope from its seed, and each oscillator seed stretches the
@@ -745,14 +748,7 @@ class Generated:
         self.folder = folder
         self.bow = bow
 
-    def run(self, name, deck, parameters=None, seed=None, temperature=None, cells=(), body=None):
-        folder = self.folder / name
-        folder.mkdir(parents=True, exist_ok=True)
-        for file_name, text in self.files(deck, parameters or {}, seed, temperature).items():
-            (folder / file_name).write_text(text)
-        return folder
-
-    def files(self, deck, parameters, seed, temperature):
+    def outputs(self, deck, parameters, seed, temperature):
         if deck == "core.sp":
             gain, slope = (0.0, 0.0) if seed is None else (0.01 * np.sin(seed), 0.003 * np.cos(seed))
             rows = [[t, (90e-9 + 0.3e-9 * t) * np.exp(gain + slope * (t - 35) / 35), 100e-9 - 0.2e-9 * t,
@@ -808,7 +804,7 @@ def test_bench_draws_the_oscillator_seeds(tmp_path):
 
 def test_bench_stops_on_a_garbled_source_run(tmp_path):
     simulator = Generated(tmp_path, lambda seed: 0.0)
-    files = simulator.files
+    files = simulator.outputs
 
     def garbled(deck, parameters, seed, temperature):
         made = files(deck, parameters, seed, temperature)
@@ -816,7 +812,7 @@ def test_bench_stops_on_a_garbled_source_run(tmp_path):
             made["oscillator.out"] = made["oscillator.out"].replace("dead_ptat", "dead_ptt")
         return made
 
-    simulator.files = garbled
+    simulator.outputs = garbled
     with pytest.raises(model.SimulationError, match="sources_50c_seed_105: oscillator.out: no event dead_ptat"):
         model.bench(simulator, seeds=range(1, 5), dies=100, oscillator_seeds=range(101, 107))
 
