@@ -7,7 +7,6 @@ import numpy as np
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-CASES = ROOT / "tests" / "cases"
 LEF = ROOT / "build" / "layout" / "khot_analog.lef"
 MAGIC_LEF = ROOT / "build" / "layout" / "khot_analog_magic.lef"
 GDS = ROOT / "build" / "layout" / "khot_analog.gds"
@@ -175,8 +174,49 @@ def test_pins_are_kept_from_magic():
 
 # the check itself, on a small known LEF: box (-2, -3) to (8, 7)
 
+KNOWN_LEF = """\
+VERSION 5.7 ;
+  NOWIREEXTENSIONATPIN ON ;
+  DIVIDERCHAR "/" ;
+  BUSBITCHARS "[]" ;
+MACRO known
+  CLASS BLOCK ;
+  FOREIGN known ;
+  ORIGIN 2.000 3.000 ;
+  SIZE 10.000 BY 10.000 ;
+  PIN a
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met1 ;
+        RECT 7.000 1.000 8.000 2.000 ;
+    END
+  END a
+  PIN b
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met2 ;
+        RECT 3.000 3.000 4.000 4.000 ;
+    END
+  END b
+  OBS
+      LAYER nwell ;
+        RECT -2.000 -3.000 8.000 7.000 ;
+      LAYER met1 ;
+        RECT -2.000 -3.000 7.000 7.000 ;
+        RECT 6.000 -3.000 7.000 7.000 ;
+        RECT 9.000 -3.000 12.000 7.000 ;
+      LAYER met2 ;
+        RECT -2.000 -3.000 8.000 3.000 ;
+  END
+END known
+END LIBRARY
+"""
+
+
 def known():
-    return (CASES / "lef_known.lef").read_text()
+    return KNOWN_LEF
 
 
 def test_known_cover():

@@ -53,7 +53,7 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the design, the ports
 | logic bench failures / unknown bits after reset | 0 | 0 / 0 | | | RTL in Icarus |
 | setup / hold slack, slow and fast Liberty, 5% derate (ns); routing, antenna and placement violations | at least 0; 0 | 6.12 / 0.26; 0 | | | OpenROAD flow |
 
-Every row of the specification is met, its stretch row on the one-point trim included: with the process monitor the one-point trim at 30 degC errs 2.53 to 2.72 degC at 3 sigma over a lot drawn across the kit's process corners and mismatch, against 7.6 to 7.7 degC on the stored typical curve alone. It misses the project's aim of 1.5 degC, because b/a follows the PMOS and resistor corners as well as the lvt NMOS threshold that the monitor count reads (the design note on the monitor trim's process residual). The two-point error is 1.13 to 1.22 degC at 3 sigma with the comparator and timing block drawn from 20 mismatch seeds between dies, against the project's aim of 1.0 degC, which is missed after three recorded attempts (the design note on the two-point error against the aim) and stays on signoff/pending. Holding any one term at its nominal value lowers it by at most 0.43 degC (the quantization, at ss_cold), and the nominal die alone errs 0.51 to 0.71 degC, so no single term sets it. The oscillator's ratio factor bows by at most 0.104% (the design notes on the oscillator's ratio bow and on the ramp headroom after the lead resistor). The project's stretch row on the spread of IPTAT/ICTAT misses (0.029 against 0.02; the design note on the ratio spread's sizing). Two rows of the project's own miss and stay on signoff/pending, which CI prints after every run: the dead time of each phase, which the timing block's sign-off holds to 1% of the period. With the lead resistor it is 6.5, 8.9 and 5.0% of the CTAT period and 7.5, 8.0 and 9.2% of the PTAT period at tt, ss_cold and ff_hot (`signoff run signoff/khot_timing.toml`, same CI run): the comparator trips about 300 ns after the ramp crosses the threshold, and the lead, which takes about 200 ns out of every period, is not seen by these rows. Their best figures, 3.6 and 3.7% at ss_cold, came from the comparator with the feed-forward capacitor, whose bow the trim could not remove (the design note on the comparator's delay from its drawn wiring). The code rows above carry the dead time's effect and hold.
+Every row of the specification is met, its stretch row on the one-point trim included: with the process monitor the one-point trim at 30 degC errs 2.53 to 2.72 degC at 3 sigma over a lot drawn across the kit's process corners and mismatch, against 7.6 to 7.7 degC on the stored typical curve alone. It misses the project's aim of 1.5 degC, because b/a follows the PMOS and resistor corners as well as the lvt NMOS threshold that the monitor count reads (the design note on the monitor trim's process residual). The two-point error is 1.13 to 1.22 degC at 3 sigma with the comparator and timing block drawn from 20 mismatch seeds between dies, against the project's aim of 1.0 degC, which is missed after three recorded attempts (the design note on the two-point error against the aim). The aim is no row of the sign-off, so the sign-off does not print it as missed; the model prints the figure in every run. Holding any one term at its nominal value lowers it by at most 0.43 degC (the quantization, at ss_cold), and the nominal die alone errs 0.51 to 0.71 degC, so no single term sets it. The oscillator's ratio factor bows by at most 0.104% (the design notes on the oscillator's ratio bow and on the ramp headroom after the lead resistor). The project's stretch row on the spread of IPTAT/ICTAT misses (0.029 against 0.02; the design note on the ratio spread's sizing). Two rows of the project's own miss and stay on signoff/pending, which CI prints after every run: the dead time of each phase, which the timing block's sign-off holds to 1% of the period. With the lead resistor it is 6.5, 8.9 and 5.0% of the CTAT period and 7.5, 8.0 and 9.2% of the PTAT period at tt, ss_cold and ff_hot (`signoff run signoff/khot_timing.toml`, same CI run): the comparator trips about 300 ns after the ramp crosses the threshold, and the lead, which takes about 200 ns out of every period, is not seen by these rows. Their best figures, 3.6 and 3.7% at ss_cold, came from the comparator with the feed-forward capacitor, whose bow the trim could not remove (the design note on the comparator's delay from its drawn wiring). The code rows above carry the dead time's effect and hold.
 
 The benches were also run at ten crossings of the ranges that the locked corners do not cover. `make crossings` runs them outside CI and writes doc/crossings.md. Its last run (2026-12-23, on the design of commit ace1df6, every analog block extracted, 20 minutes with 5 jobs) met every row of the specification at every crossing that runs its bench, the monitor conversion's rows at the six ss and ff crossings, and the project's rows at every crossing: the bow 0.008 to 0.119% (worst at ff, 1.1 V, 70 degC with res and cap high, against 0.2%), the oscillating current 0.197 to 0.280% below the DC one (against 0.3%) and the current held at VH + 60 mV 0.77 to 1.45% below it (against 2%). The 32-period conversion takes up to 0.489 ms, at ff, 1.1 V, 70 degC with res and cap high. The power stretch row, set at tt, reads up to 2.61 uW at the 1.5 V crossings and gates nothing.
 

@@ -95,7 +95,7 @@ Every figure below comes from one run of `signoff run signoff/khotsense.toml` (i
 | ratio shift from 1.1 to 1.5 V, as temperature (degC) | tt, DC | at most 3.0 | 0.85 | | | extracted |
 | spread of IPTAT/ICTAT, sigma/mean over 30 mismatch samples, the project's own stretch row | 27 degC | at most 0.02 (stretch) | 0.029 (missed) | | | extracted |
 
-The error after the two-point trim comes from the quantization of the three conversions (the reading and the two trim readings), from the core's fit residual, from what is left of the oscillator's bow and from the mismatch of the core and of the comparator and timing block. The model takes the oscillator's ramp and dead time from its oscillator decks at 0, 10, 20, 35, 50, 60 and 70 degC, and each die draws its comparator and timing block from 20 fixed mismatch seeds. The rows with one term held at nominal are the same dies and draws; they show that no single term sets the figure. The quantization is the largest: each conversion truncates by up to one LSB, about 0.5 degC at W = 256. The nominal die's 0.51 to 0.71 degC is the core's own residual (0.40 to 0.63 degC) with the bow. Holding the core's mismatch at nominal does not lower the figure at ss_cold and ff_hot, because the two-point trim takes out its gain and slope. The project's aim of 1.0 degC is missed and on the pending list (the design note on the two-point error against the aim). The jitter estimate of 129 to 222 ppm rms of a count window is under 0.1 LSB at W = 256. Before trim the spread of the ratio (2.9%, almost all of it a gain) and the process spread between the corners read as 12 to 30 degC at 3 sigma against the stored typical curve, so every part needs its trim.
+The error after the two-point trim comes from the quantization of the three conversions (the reading and the two trim readings), from the core's fit residual, from what is left of the oscillator's bow and from the mismatch of the core and of the comparator and timing block. The model takes the oscillator's ramp and dead time from its oscillator decks at 0, 10, 20, 35, 50, 60 and 70 degC, and each die draws its comparator and timing block from 20 fixed mismatch seeds. The rows with one term held at nominal are the same dies and draws; they show that no single term sets the figure. The quantization is the largest: each conversion truncates by up to one LSB, about 0.5 degC at W = 256. The nominal die's 0.51 to 0.71 degC is the core's own residual (0.40 to 0.63 degC) with the bow. Holding the core's mismatch at nominal does not lower the figure at ss_cold and ff_hot, because the two-point trim takes out its gain and slope. The project's aim of 1.0 degC is missed after three recorded attempts (the design note on the two-point error against the aim); it is no row of the sign-off. The jitter estimate of 129 to 222 ppm rms of a count window is under 0.1 LSB at W = 256. Before trim the spread of the ratio (2.9%, almost all of it a gain) and the process spread between the corners read as 12 to 30 degC at 3 sigma against the stored typical curve, so every part needs its trim.
 
 The one-point trim with the monitor is the stretch row of the specification, and it is met: 2.53 to 2.72 degC at 3 sigma, worst at 70 degC, against the aim of 1.5 degC that the project set itself. Without the monitor the stored typical curve alone gives 7.6 to 7.7 degC over the same lot, because the corners' curves differ from the stored one mainly in b/a, which one reading cannot tell from a gain. The monitor count follows the lvt NMOS threshold of the CTAT sensor, but b/a also follows the PMOS corner and the resistor corner, which the count sees less (the design note on the monitor trim's process residual gives the split and the trim methods tried). No die of the 1,000 at any corner lies outside the table's span with its margin in this run; such a die would be trimmed on the extended line, where a production test would reject it. The two-point figures with the curvature taken off show what the table's typical curvature is worth on a die whose a and b are known.
 

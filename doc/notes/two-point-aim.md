@@ -1,6 +1,6 @@
 # Two-point error against the aim of 1.0 degC
 
-The project aims at a two-point error of at most 1.0 degC at 3 sigma at every corner, with the comparator and timing block varied between dies, and 0.6 degC beyond that. The specification's row allows 3.0 degC and is met. The aim is not reached: the best figures are 1.56, 1.34 and 1.33 degC at tt, ss_cold and ff_hot (model bench, 1,000 dies at 1.2 V, every analog block extracted, `signoff sim signoff/khotsense.toml model -j 3 --samples 0` on the design with the lead resistor, 2026-12-23).
+The project aims at a two-point error of at most 1.0 degC at 3 sigma at every corner, with the comparator and timing block varied between dies, and 0.6 degC beyond that. The specification's row allows 3.0 degC and is met. The aim is not reached. With the lead resistor and 15 um capacitor halves the figures were 1.56, 1.34 and 1.33 degC at tt, ss_cold and ff_hot (model bench, 1,000 dies at 1.2 V, every analog block extracted, `signoff sim signoff/khotsense.toml model -j 3 --samples 0`, 2026-12-23). The best, on the present design with 17.1 um halves, are 1.13, 1.22 and 1.15 degC (the last section). The aim is no row of the sign-off, so it is not on the pending list; the model prints the figure in every run.
 
 ## What the error is made of
 
