@@ -424,3 +424,9 @@ run that covers it.
      - tests/test_lef.py, which rasterises the built LEF and requires at
        least 98% cover on every routing layer and every pin on the boundary;
        the note on the LEF's obstructions.
+   * - 29
+     - The datasheet and README openings read 3 uW as the whole sensor's
+       draw; every power figure counts the analog supply alone.
+     - minor
+     - Both openings and the power section say so.
+     - No run: the control's power is measured nowhere.

@@ -1,6 +1,6 @@
 # khotsense
 
-khotsense is an on-die temperature sensor for SKY130 built for a wireless sensor node that runs from an RF energy harvester and a small rechargeable cell. It converts die temperature into a count N = W x IPTAT/ICTAT using only MOS devices in subthreshold, on a supply of 1.1 to 1.5 V and under 3 uW. A PTAT beta multiplier and a CTAT VGS/R loop make the two currents, long-channel PMOS mirrors copy them out, and one relaxation oscillator turns each current into a period. The conversion control counts clocks over W CTAT periods and then counts PTAT periods over the same clocks, so the clock, the timing capacitor, the comparator threshold and the resistor sheet value cancel to first order. A two-point trim of 1/N = a/T + b at 10 and 60 degC gives the temperature. A process monitor, a resistor from the supply that charges the same oscillator in place of IPTAT, is read as a third conversion through the same counters and lets a one-point trim at 30 degC take each part's curve from a stored table.
+khotsense is an on-die temperature sensor for SKY130 built for a wireless sensor node that runs from an RF energy harvester and a small rechargeable cell. It converts die temperature into a count N = W x IPTAT/ICTAT using only MOS devices in subthreshold, on a supply of 1.1 to 1.5 V, with under 3 uW on its analog supply (the control not counted). A PTAT beta multiplier and a CTAT VGS/R loop make the two currents, long-channel PMOS mirrors copy them out, and one relaxation oscillator turns each current into a period. The conversion control counts clocks over W CTAT periods and then counts PTAT periods over the same clocks, so the clock, the timing capacitor, the comparator threshold and the resistor sheet value cancel to first order. A two-point trim of 1/N = a/T + b at 10 and 60 degC gives the temperature. A process monitor, a resistor from the supply that charges the same oscillator in place of IPTAT, is read as a third conversion through the same counters and lets a one-point trim at 30 degC take each part's curve from a stored table.
 
 ```
 +------------------------------------- khot_analog, drawn macro, 615.4 x 377.6 um --------------------------------------+

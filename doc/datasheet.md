@@ -1,6 +1,6 @@
 # khotsense temperature sensor
 
-khotsense is an all-MOS temperature sensor for SKY130, built for a wireless sensor node that runs from an RF energy harvester and a small rechargeable cell. It works from one supply of 1.1 to 1.5 V over 0 to 70 degC, draws under 3 uW while it converts, and reads the die temperature as a count N = W x IPTAT/ICTAT, where W is a window of 32 or 256 oscillator periods. After a two-point trim at 10 and 60 degC the temperature follows from 1/N = a/T + b, with T in kelvin. A process monitor, read through the same oscillator and counters, lets a one-point trim at 30 degC take the part's curve from a stored table.
+khotsense is an all-MOS temperature sensor for SKY130, built for a wireless sensor node that runs from an RF energy harvester and a small rechargeable cell. It works from one supply of 1.1 to 1.5 V over 0 to 70 degC, draws under 3 uW on its analog supply while it converts, not counting the control, and reads the die temperature as a count N = W x IPTAT/ICTAT, where W is a window of 32 or 256 oscillator periods. After a two-point trim at 10 and 60 degC the temperature follows from 1/N = a/T + b, with T in kelvin. A process monitor, read through the same oscillator and counters, lets a one-point trim at 30 degC take the part's curve from a stored table.
 
 ## Design
 
@@ -149,7 +149,7 @@ The comparator trips about 300 ns after the ramp crosses the threshold, which th
 | loop overshoot after a current step, PTAT / CTAT (%) | every corner | at most 20 | 0.0 / 0.0 | 0.0 / 0.0 | 0.0 / 0.0 | extracted |
 | analog current with enable low, the project's own (nA) | every corner | at most 10 | 0.14 | 0.10 | 2.91 | extracted |
 
-The specification judges power at tt alone; the convert bench gives 1.58 uW at ss_cold and 1.96 uW at ff_hot. The settle wait of 256 clocks covers the restart at every corner.
+Every power figure counts the analog supply alone, and the control's power is not included. The specification judges power at tt alone; the convert bench gives 1.58 uW at ss_cold and 1.96 uW at ff_hot. The settle wait of 256 clocks covers the restart at every corner.
 
 ### Control
 
